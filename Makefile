@@ -35,11 +35,14 @@ lef: layout
 
 test: tests signoff
 
+# each prints its wall time, which doc/ci_time.rst keeps
 tests: layout
-	tclsh tests/all.tcl
+	@start=$$(date +%s); tclsh tests/all.tcl; status=$$?; \
+	echo "make: tests took $$(( $$(date +%s) - start )) s"; exit $$status
 
 signoff: layout
-	signoff run signoff/ivlsreg.toml
+	@start=$$(date +%s); signoff run signoff/ivlsreg.toml; status=$$?; \
+	echo "make: signoff took $$(( $$(date +%s) - start )) s"; exit $$status
 
 clean:
 	rm -rf $(BUILD)

@@ -1,4 +1,4 @@
-ivls_lh_1 switching at ss, -40 c, vdd 0.95 v, vddh 3.6 v
+ivls_lh_1 switching at ss, -40 C, VDD 0.95 V, VDDH 3.6 V, 10 fF
 * run from the project root
 .include cells/ivls_lh_1/ivls_lh_1.spice
 .lib cornerMOSlv.lib mos_ss

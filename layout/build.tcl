@@ -14,6 +14,11 @@ proc build_views {cell build} {
     if {[tech name] ne "ihp-sg13g2"} {
         error "Magic has the tech [tech name], not ihp-sg13g2; start it with the kit's magicrc"
     }
+
+    # views of an earlier build go first, so that none outlives a failed one
+    foreach folder {mag gds lef} {
+        file delete -force $build/$folder/$cell.$folder
+    }
     uplevel #0 [list source $script]
     if {[cellname list self] ne $cell} {
         error "$script drew [cellname list self], not $cell"
@@ -24,7 +29,6 @@ proc build_views {cell build} {
     file delete -force $part
     foreach folder {mag gds lef} {
         file mkdir $part/$folder $build/$folder
-        file delete -force $build/$folder/$cell.$folder
     }
     select top cell
     gds write $part/gds/$cell.gds

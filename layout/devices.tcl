@@ -63,6 +63,9 @@ proc devices::row {kind x0 y0 width entries {span {}}} {
                 set x [expr {$left + $contact + ($index == [llength $entries] - 1 ? $active_over_contact : 0)}]
             }
             gate {
+                if {$previous ne "sd"} {
+                    template::fail "a $kind gate must follow a contacted source or drain"
+                }
                 if {$value < $least_length - 1e-9} {
                     template::fail "a $kind gate of $value is shorter than $least_length"
                 }

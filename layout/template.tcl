@@ -36,6 +36,7 @@ namespace eval template {
     variable hv_nmos_band {2.08 3.08}
     variable hv_nmos_from_side 0.70
     variable thick_oxide_grow 0.27
+    variable thick_oxide_width 0.86
     variable thick_oxide_limits {0.43 3.35}
     variable thick_oxide_from_side 0.43
 
@@ -276,6 +277,7 @@ proc template::hv_active {kind x0 y0 x1 y1} {
     variable hv_nmos_from_side
     variable islands
     variable thick_oxide_grow
+    variable thick_oxide_width
     variable thick_oxide_limits
     variable thick_oxide_from_side
     switch -- $kind {
@@ -305,10 +307,15 @@ proc template::hv_active {kind x0 y0 x1 y1} {
     if {$y0 < $low - 1e-9 || $y1 > $high + 1e-9} {
         fail "hv $kind active $y0 to $y1 leaves $low to $high"
     }
+    # Magic widens a narrower oxide about its centre to TGO.f
     lassign $thick_oxide_limits bottom top
-    if {$y0 - $thick_oxide_grow < $bottom - 1e-9 || $y1 + $thick_oxide_grow > $top + 1e-9
-        || $x0 - $thick_oxide_grow < $thick_oxide_from_side - 1e-9
-        || $x1 + $thick_oxide_grow > $width - $thick_oxide_from_side + 1e-9} {
+    set half [expr {$thick_oxide_width / 2}]
+    set low [expr {min($y0 - $thick_oxide_grow, ($y0 + $y1) / 2 - $half)}]
+    set high [expr {max($y1 + $thick_oxide_grow, ($y0 + $y1) / 2 + $half)}]
+    set left [expr {min($x0 - $thick_oxide_grow, ($x0 + $x1) / 2 - $half)}]
+    set right [expr {max($x1 + $thick_oxide_grow, ($x0 + $x1) / 2 + $half)}]
+    if {$low < $bottom - 1e-9 || $high > $top + 1e-9
+        || $left < $thick_oxide_from_side - 1e-9 || $right > $width - $thick_oxide_from_side + 1e-9} {
         fail "ThickGateOx around $x0 $y0 $x1 $y1 would leave $bottom to $top or come within $thick_oxide_from_side of a side"
     }
     lappend hv_actives [list $kind $x0 $y0 $x1 $y1]

@@ -1,0 +1,155 @@
+Design review
+=============
+
+Each finding of the plan's design review, each case of the second review, and each fault of the plan found while ivls_lh_1 was drawn has a row here. A row is closed when the run or test that covers it exists and passes. Where that run does not exist yet, the row names the signoff/pending row that tracks it. "The landing run" is the ``signoff run signoff/ivlsreg.toml`` of the CI run recorded in ci_time.rst.
+
+Serious findings
+----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 26 26
+
+   * - finding
+     - failing case
+     - fix
+     - covered by
+   * - S1
+     - An hv NMOS gate at y = 1.90 lies 0.22 um from the island's pSD, which must reach 1.68 (pSD.i1), where pSD.j1 needs 0.40.
+     - The NMOS band starts at y = 2.08, and the island's pSD is merged with the tie strip's.
+     - signoff drc and abutment on ivls_lh_1, passing in the landing run.
+   * - S2
+     - An island 2.04 um from a side edge is 1.747 to 1.797 um from the NWell of sg13g2_slgcp_1, sg13g2_dlhq_1, sg13g2_o21ai_1 or sg13g2_nor2b_1 beside it (NW.b1, 1.80).
+     - Islands lie 2.10 um or more from each side edge. ``library.abuts`` adds those four cells to signoff's three.
+     - signoff abutment with the seven kit cells, passing in the landing run.
+   * - S3
+     - ThickGateOx from y = 0.42 to 3.36 is 0.84 um from its flipped twin across a rail (TGO.e, 0.86).
+     - Oxide within y = 0.43 to 3.35. See also N2 below.
+     - signoff abutment, which lays flipped rows, passing in the landing run.
+   * - S4
+     - en_h bits through ivls_lh_1, ivls_lh_2 or ivlsdfrbp_1 ignore oe_h and come up at random when VDDH rises before VDD.
+     - Every en_h bit goes through ivls_lh_en_1; the other VDDH cells drive only the ungated status outputs.
+     - Not run yet: plan:block:gate_simulation and plan:bench:power_up.
+   * - S5
+     - Square-law fits put the hv NMOS threshold anywhere from 0.40 to 0.54 V, so VDDL_min moves from 0.63 to 0.77 V.
+     - VDDL_min comes from the constant-current threshold; the fit serves only the estimator, with its window stated.
+     - Not run yet: plan:study:minimum_vddl, plan:study:contention_estimator.
+   * - S6
+     - With no time limit a stand-in "switches" at 0.88 V after 174 ns.
+     - A sample switches when X crosses VDDH/2 within 10 ns of A crossing VDD/2, on both edges, into 10 fF.
+     - benches/ivls_lh_1_switch.sp uses the definition on the schematic (tested in tests/bench.test). The rows switching_yield and contention_margin state it; their benches are not written yet (ivlsreg:spec:switching_yield, ivlsreg:spec:contention_margin).
+   * - S7
+     - A 99.5 % mean row over 200 samples passes one failure, which shows only 97.6 % at 95 % confidence.
+     - 300 samples that must all switch, and a 100-sample margin row (mean less 3 sigma at least 0).
+     - The rows are in the specification. Benches and the widened-PMOS fault are not written yet (ivlsreg:spec:switching_yield, plan:fault:latch_pmos_widened).
+   * - S8
+     - The Monte Carlo and characterisation of the first plan need 40 to 100 CPU-minutes and about 23 hours on 2 cores.
+     - One transient a yield sample, bisection on 100 samples, 3-point constraint tables, one thread a run, stage times printed by CI.
+     - ci_time.rst for layout, own tests and signoff. Characterisation is not measured yet (plan:ci:characterisation_time).
+   * - S9
+     - A VDDH-to-VDD strap drawn only in the layout stops at lvs, since ``signoff extract`` then writes no netlist, so it never reaches the domain check.
+     - The fault ties the island and latch PMOS bodies to VDD in layout and schematic alike, so only the domain check fails.
+     - Not written yet: plan:tool:domaincheck, plan:fault:vddh_tied_to_vdd.
+   * - S10
+     - A bench patched to drop the mismatch models changes nothing, because signoff loads them itself for a row with samples.
+     - No such fault; signoff refuses samples that all agree.
+     - signoff's own spec check; nothing of the project's tests it.
+   * - S11
+     - With its input stage on VDDH and VDDH at 0 V, ivls_hl_1's lv latch keeps its power-up state, so ``fault`` can read 1.
+     - The input stage is an hv inverter supplied from VDD; the cell has no VDDH pin.
+     - Not built yet: plan:cell:ivls_hl_1, plan:bench:hl_1_vddh_off.
+
+Minor findings
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - finding
+     - fix
+     - covered by
+   * - ss and sf disagree on the lowest switching VDD by up to 40 mV.
+     - The study states both and takes the worse. The corner sf_cold carries the sf rows.
+     - Rows vddl_min, switching_yield and contention_margin at slow and sf_cold; benches not written yet.
+   * - The static VDDH current peaks at ff and 125 C.
+     - Rows ``*_static_vddh_hot`` at the fast corner and 125 C.
+     - Rows written; benches not written yet (ivlsreg:spec:lh_1_* and the other cells' rows).
+   * - The up-shifter is slowest at ss, -40 C and VDDL_min, not at the slow corner.
+     - Rows ``*_tpd_*_vddl_min`` at slow and sf_cold, -40 C, 0.95 V and 3.6 V.
+     - As above.
+   * - signoff drives VDDH-side inputs at 1.2 V by default.
+     - Every VDDH-side input gets VDDH levels.
+     - ivls_lh_1 has none. Its output X is judged against VDDH through ``levels``.
+   * - Every kit Liberty says ``nom_process 1``.
+     - The STA script compares corner names, nominal VDD, temperature and VDDH.
+     - Not written yet: plan:block:timing, plan:fault:sta_corner_mismatch.
+   * - VDDH stripes alternate 5.04 and 2.52 um apart.
+     - Two pdngen stripe sets at a 7.56 um pitch, core origin on the 0.42 um grid.
+     - Not written yet: plan:block:place_route.
+   * - ngspice 45 runs two threads a deck by default.
+     - ``set num_threads=1`` in .spiceinit and in ``[spice] init``.
+     - Both files; every run of this issue used them.
+   * - A margin bracket that stops at VDDL_min clips failing samples to 0.
+     - The bracket reaches above VDDL_min. See case 5 below, which widens it further.
+     - Not written yet: plan:study:mismatch.
+   * - The gap between an lv section and the island holds one hv NMOS finger.
+     - Other fingers go in the band.
+     - ivls_lh_1 puts every hv NMOS finger in the band; signoff drc passes.
+   * - ivbuf_hv_4 needs 11 to 19 um of hv PMOS.
+     - Accepted, with its area reported against the kit.
+     - Not built yet: plan:cell:ivbuf_hv_4.
+
+Cases of the second review
+--------------------------
+
+Each case was read against the plan and, where one serves, the shortest run that shows it was made.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - case
+     - what held for the plan
+     - action
+     - state
+   * - 1
+     - ivls_hl_1's hv PMOS has its body on VDD. Drawn in an island like the others, its VDD island would lie 0.78 um from a VDDH island across the VSS rail of a flipped row, where NW.b1 needs 1.80 um. No run was made, since ivls_hl_1 is not drawn.
+     - The rule is in plan:cell:ivls_hl_1: that PMOS sits in a VDD NWell starting at y = 1.75 (2.14 um from a VDDH island across a rail). signoff's abutment already lays every pair of the library's own cells in every flip, so the pair is checked once ivls_hl_1 is listed.
+     - not built yet
+   * - 2
+     - The domain check runs on each cell, so a kit buffer on oe_h or fault_h wired to a kit flop passes every check.
+     - The rule is in plan:tool:domaincheck: it also runs on the routed block netlist, with the port table's domains, and fails a net whose driver and receiver domains differ other than through a shifter's specified input.
+     - not built yet
+   * - 3
+     - The port table gives no timing between strobe and clk, so a strobe a few hundred picoseconds after a writing clk edge can load a word that is neither the old nor the new one.
+     - The rule is in plan:block:timing: the port table states the least time from a writing clk edge to strobe and from strobe to the next, OpenSTA constrains both at every corner, and a bench simulates those limits.
+     - not built yet
+   * - 4
+     - The yield and margin rows ran only at ss.
+     - The corner sf_cold (sf models, -40 C, 0.95 V, VDDH 3.6 V) was added, and switching_yield, contention_margin, contention_margin_sigma and vddl_min run at slow and sf_cold. On ivls_lh_1's schematic (benches/ivls_lh_1_switch.sp with the models and VDD changed by hand, 10 mV steps) the lowest VDD that switches both ways within 10 ns is 0.87 V at ss and 0.84 V at sf, so for this sizing sf is the easier corner, not the harder one: the kit's hv NMOS is stronger at sf, and the 2 um latch PMOS moves little.
+     - fixed in the specification; benches not written yet
+   * - 5
+     - A margin search bounded at VDDL_min plus or minus 60 mV clips every sample that still switches at the lower end. A 200,000-sample Tcl run (seed 20261220, not kept) of a normal margin with mean 60 mV and sigma 22 mV, clipped at 60 mV, gave a mean of 51.2 mV, a sigma of 12.9 mV and a mean less 3 sigma of +12.6 mV, which passes, while 0.34 % of samples fail and all 300 yield samples switch 36 % of the time.
+     - The rule is in the row contention_margin and in plan:study:mismatch: the search widens until every sample has a VDD that switches and one that does not, and a sample that ends at a search limit fails the run.
+     - not built yet
+
+Faults found while drawing ivls_lh_1
+------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - finding
+     - failing case
+     - fix
+     - covered by
+   * - N1
+     - The lv NWell of an hv cell ends inside the cell (x = 1.44 in ivls_lh_1), while the band region above has no NWell. With an offset hv cell in the flipped row above, the two NWells face each other 0.48 um apart across the VDD rail (NW.b, 0.62). The first abutment run reported it.
+     - A VDD NWell strip from y = 3.39 to 4.17 over the whole width, as kit cells have at the rail, with the well tie under VDD over the whole width. It keeps 0.31 um from the hv NMOS band (NW.d1 inside DigiBnd) and 1.80 um from the island.
+     - signoff abutment, passing in the landing run.
+   * - N2
+     - Magic widens ThickGateOx narrower than 0.86 um (TGO.f) about its centre, so the oxide of a 0.30 um PMOS active from y = 0.70 starts at 0.42, 0.84 um from its flipped twin (TGO.e). The first abutment run reported it.
+     - The template's oxide check counts the widening, and ivls_lh_1's island actives start at y = 0.74 (oxide from 0.46).
+     - tests/template.test and signoff abutment.

@@ -1,0 +1,131 @@
+Cell template
+=============
+
+Every ivlsreg cell is one row of sg13g2_stdcell high and a whole number of CoreSite widths wide, and abuts kit cells on both sides and across both rails in flipped rows. Thin-oxide logic sits in an lv section with the kit's own well plan. Thick-oxide PMOS sit in an NWell island on VDDH low in the cell, and thick-oxide NMOS in a band above it. VDDH arrives on a Metal3 pin of its own. DigiBnd over the whole cell brings in the layout rules' digital values, which make a one-row island possible.
+
+layout/template.tcl holds every number below as a variable, once, and refuses a drawing that breaks one of them. layout/devices.tcl draws transistor rows, contacts and vias on top of it. Coordinates are in um, in the cell's own frame (origin at the lower left of the boundary, R0), and the kit cells' extremes were taken over every sg13g2_stdcell cell.
+
+Sign-off of the one-row template
+--------------------------------
+
+The one-row DigiBnd template is signed off for drc, abutment, lvs, pex, lef and original on ivls_lh_1 in the landing run of ci_time.rst: every item of those checks passed, with the abutment rows laying ivls_lh_1 beside itself and beside sg13g2_nand2_1, sg13g2_dfrbpq_1, sg13g2_fill_1, sg13g2_slgcp_1, sg13g2_dlhq_1, sg13g2_o21ai_1 and sg13g2_nor2b_1, side by side and in flipped rows. The two-row fallback was not needed and was not built. The signoff verdict of that run is OPEN, not PASS, because the Liberty, Verilog, spec benches and routed block are still on signoff/pending.
+
+Outline, rails and pins
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 30 34
+
+   * - item
+     - layer
+     - value
+     - reason
+   * - height, site
+     - prBoundary (189/4)
+     - 3.78, CoreSite 0.48
+     - sg13g2_stdcell rows
+   * - VSS rail
+     - Metal1
+     - y = -0.22 to 0.22, full width
+     - as kit cells
+   * - VDD rail
+     - Metal1
+     - y = 3.56 to 4.00, full width
+     - as kit cells
+   * - VDDH pin
+     - Metal3
+     - y = 1.16 to 1.36, full width
+     - the 1.26 track of the 0.42 Metal3 pitch; 0.20 is M3.a, and the Via2 under it is enclosed by 0.005 across the track and 0.05 along it
+   * - signal pins
+     - Metal1
+     - each crosses a vertical line on the 0.48 grid
+     - as kit cells
+   * - DigiBnd
+     - DigiBnd (16/0), Magic ``digisub``
+     - the whole boundary
+     - the digital values of NW.c1, NW.d1, NW.e1 and NW.f1; ``digisub`` also takes the cell out of Magic's global substrate, so every NMOS body reaches VSS through the cell's own tie
+
+Wells and ties
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 30 34
+
+   * - item
+     - layer
+     - value
+     - reason
+   * - substrate tie
+     - Activ, pSD
+     - y = -0.15 to 0.15, full width, thin oxide; contacts every 0.48 from x = 0.16; pSD y = -0.18 to 0.18, 0.07 past each side
+     - as kit cells
+   * - top NWell strip
+     - NWell
+     - y = 3.39 to 4.17, 0.24 past each side
+     - keeps the NWell at the VDD rail whole along a row (NW.b, design review N1); 0.31 from the hv NMOS band (NW.d1 in DigiBnd)
+   * - VDD well tie
+     - Activ
+     - y = 3.63 to 3.93, full width, contacts as the substrate tie
+     - 0.24 inside the strip (NW.e)
+   * - lv NWell
+     - NWell
+     - y = 1.75 to 4.17, 0.24 past a side edge that it meets
+     - as kit cells
+   * - lv pSD
+     - pSD
+     - y = 1.76 to 3.60, 0.07 past a side edge that it meets
+     - as kit cells, so a kit neighbour's pSD merges with it (pSD.b)
+   * - hv island
+     - NWell on VDDH
+     - y = 0.39 to 1.59; 2.10 or more from each side edge; 1.80 or more from every lv NWell
+     - NW.b1 (1.80) against a kit NWell of the row above (y = 3.39), of the row below (y = -1.595) and of a side neighbour (x = -0.30); NW.f (0.24) to the substrate tie
+   * - island tie
+     - N+ Activ inside the island, on VDDH
+     - 0.24 inside the island
+     - NW.e1 in DigiBnd
+
+Every cell ties its own wells, so no tap cell is needed and LU.a and LU.b hold inside the cell.
+
+Thick-oxide devices
+-------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 30 34
+
+   * - item
+     - layer
+     - value
+     - reason
+   * - hv PMOS active
+     - Activ
+     - y = 0.70 to 1.28, so at most 0.58 a finger
+     - 0.31 inside the island (NW.c1 in DigiBnd)
+   * - island pSD
+     - pSD
+     - from the substrate tie's pSD up to y = 1.68, over every hv PMOS of the island
+     - 0.40 round every hv PFET gate (pSD.i1), merged with the tie strip's pSD (pSD.b), and one shape, which leaves no small hole (pSD.l)
+   * - hv NMOS band
+     - Activ
+     - y = 2.08 to 3.08, 0.70 or more from each side edge
+     - 0.40 from the island's pSD (pSD.j1), and 0.40 from a kit neighbour's pSD, which overhangs 0.30
+   * - ThickGateOx
+     - ThickGateOx (44/0)
+     - within y = 0.43 to 3.35 and 0.43 from each side edge
+     - two hv cells side by side or across a rail keep TGO.e (0.86)
+
+Magic draws ThickGateOx itself, 0.27 round each thick-oxide Activ (TGO.a), and widens a narrower oxide about its centre to 0.86 (TGO.f). The template's check counts both, so a 0.30 um active must start at y = 0.74, not 0.70 (design review N2).
+
+Drawing rules of the cells
+--------------------------
+
+Metal1 that runs beside a rail for more than 1 um keeps 0.22 from it (M1.e, the rail being wider than 0.30): ivls_lh_1's lowest Metal1 row lies at y = 0.44 to 0.60, and its track under the VDD rail at y = 3.17 to 3.33. Magic cuts a via in any area of the cut plus 0.005 a side, so devices.tcl draws via areas with the enclosure that the metals need. Contacts in the NMOS band stop at y = 2.97, which leaves room for one Metal1 track above them.
+
+ivls_lh_1
+---------
+
+ivls_lh_1 is 30 sites wide (14.40 by 3.78 um, 54.43 um2 against 65.3 um2 for sg13g2_LevelUp). From left to right: the lv inverter that makes A_N, a gap of 1.80 um, then the island (x = 3.24 to 11.94) holding the latch PMOS (0.30/2.00 um), the output PMOS (two fingers of 0.54/0.40 um) and the island tie, and above it the band with MN1 and MN2 (two fingers of 1.00/0.45 um each) and the output NMOS (1.00/0.45 um). A reaches the MN1 gates in poly under the band, and A_N reaches the MN2 gates on the Metal1 track over it. The band's sources meet on Metal2 and reach VSS left of the island. The last 2.46 um hold no device, because the island must lie 2.10 from the side edge.
+
+On the schematic, benches/ivls_lh_1_switch.sp (ss, -40 C, VDD = 0.95 V, VDDH = 3.6 V, 10 fF) gives 1.62 ns rising and 1.98 ns falling. At the same point the lowest VDD that switches both ways within 10 ns is 0.87 V with the ss models and 0.84 V with sf (10 mV steps). At the typical corner the schematic gives 0.31 ns rising and 1.38 ns falling; the falling edge waits for the 2 um latch PMOS to pull n1 up.

@@ -1,0 +1,58 @@
+# ivlsreg
+
+ivlsreg is a cell kit for IHP SG13G2 with which 1.2 V control logic drives 3.3 V output-stage enables. Its cells sit in ordinary 3.78 um rows beside sg13g2_stdcell, take VDDH on a Metal3 pin of their own on the 1.26 um track, and keep every thick-oxide NWell island 1.80 um from any NWell of another net. The plan holds up- and down-shifters, flip-flops whose Q leaves on VDDH, multi-bit flops, an hv buffer and a 16-bit shadow register block built from them. So far ivls_lh_1, the up-shifter, is built; signoff/pending lists every part that is not.
+
+| cell | function | area (um2) | status |
+|---|---|---|---|
+| ivls_lh_1 | X = A, VDD to VDDH | 54.43 | layout, schematic and LEF; Liberty and Verilog to come |
+
+The area is signoff's ivls_lh_1.area_um2 (the cell boundary, 14.40 by 3.78 um) from the run recorded in doc/ci_time.rst. The kit's nearest circuit, sg13g2_LevelUp in the IO library, is 65.3 um2.
+
+## Supplies and corners
+
+VDD is the sg13g2_stdcell row rail, VDDH the output-stage supply, and VSS is shared.
+
+| corner | models | VDD (V) | VDDH (V) | temperature (C) |
+|---|---|---|---|---|
+| typ | tt | 1.20 | 3.30 | 25 |
+| slow | ss | 1.08 | 3.00 | 125 |
+| fast | ff | 1.32 | 3.60 | -40 |
+| sf_cold | sf | 0.95 | 3.60 | -40 |
+
+sf_cold is the contention point of the up-shifters and has no Liberty. The up-shifters are specified down to VDDL_min = 0.95 V at -40 C and VDDH = 3.6 V.
+
+## Set-up
+
+The machine needs Magic 8.3.613 or newer, ngspice 45, KLayout with its Python module, the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk), and `signoff`. On a fresh machine:
+
+    git clone <this repository> ivlsreg && cd ivlsreg
+    .ci/install
+
+`.ci/install` adds the Debian packages that the project uses (make, tcl, patch, git) and fails, naming what is missing, when one of the machine's EDA tools or kit files is absent.
+
+## Use
+
+    make          # layout of every cell: build/mag, build/gds, build/lef
+    make test     # the project's own tests, then signoff run signoff/ivlsreg.toml
+    make lef      # copies build/lef into the committed lef/
+
+The Makefile exports `PDK=ihp-sg13g2`, which the project's .spiceinit needs. A cell whose layout script fails leaves no view in build/, and make stops with the script's message.
+
+## Sign-off
+
+`signoff` is a tool that the project needs and does not contain: the machine provides it. `signoff run signoff/ivlsreg.toml` judges the library, and only a last line that reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending, SIGNOFF FAIL or SIGNOFF ERROR fails CI. signoff/ivlsreg.limits.toml is the specification and signoff/ivlsreg.toml names the cells, views and faults.
+
+## Repository
+
+| folder | contents |
+|---|---|
+| cells/CELL/ | CELL.spice (schematic, written by hand), CELL.tcl (Magic layout script) |
+| layout/ | template.tcl (the one-row template), devices.tcl (transistor rows, contacts, vias), build.tcl (writes the views) |
+| lef/ | LEF abstracts written by Magic, committed |
+| benches/ | ngspice decks |
+| signoff/ | ivlsreg.toml, ivlsreg.limits.toml, pending |
+| tests/ | tcltest suites (`tclsh tests/all.tcl`), cases/, fixtures/, faults/ |
+| doc/ | template.rst, design_review.rst, ci_time.rst |
+| .ci/ | install and run |
+
+lib/, verilog/, char/, tools/ and block/ are kept for the views and the block that are still on signoff/pending.
