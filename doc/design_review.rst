@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each finding of the plan's design review, each case of the second review, and each fault of the plan found while ivls_lh_1 was drawn has a row here. A row is closed when the run or test that covers it exists and passes. Where that run does not exist yet, the row names the signoff/pending row that tracks it. "The landing run" is the ``signoff run signoff/ivlsreg.toml`` of the CI run recorded in ci_time.rst.
+Each finding of the plan's design review, each case of the second review, and each fault of the plan found while ivls_lh_1 was drawn has a row here. A row is closed when the run or test that covers it exists and passes. Where that run does not exist yet, the row names the signoff/pending row that tracks it. "The CI run" is the ``signoff run signoff/ivlsreg.toml`` inside the run of .ci/run recorded in ci_time.rst.
 
 Serious findings
 ----------------
@@ -17,15 +17,15 @@ Serious findings
    * - S1
      - An hv NMOS gate at y = 1.90 lies 0.22 um from the island's pSD, which must reach 1.68 (pSD.i1), where pSD.j1 needs 0.40.
      - The NMOS band starts at y = 2.08, and the island's pSD is merged with the tie strip's.
-     - signoff drc and abutment on ivls_lh_1, passing in the landing run.
+     - signoff drc and abutment on ivls_lh_1, passing in the CI run.
    * - S2
      - An island 2.04 um from a side edge is 1.747 to 1.797 um from the NWell of sg13g2_slgcp_1, sg13g2_dlhq_1, sg13g2_o21ai_1 or sg13g2_nor2b_1 beside it (NW.b1, 1.80).
      - Islands lie 2.10 um or more from each side edge. ``library.abuts`` adds those four cells to signoff's three.
-     - signoff abutment with the seven kit cells, passing in the landing run.
+     - signoff abutment with the seven kit cells, passing in the CI run.
    * - S3
      - ThickGateOx from y = 0.42 to 3.36 is 0.84 um from its flipped twin across a rail (TGO.e, 0.86).
      - Oxide within y = 0.43 to 3.35. See also N2 below.
-     - signoff abutment, which lays flipped rows, passing in the landing run.
+     - signoff abutment, which lays flipped rows, passing in the CI run.
    * - S4
      - en_h bits through ivls_lh_1, ivls_lh_2 or ivlsdfrbp_1 ignore oe_h and come up at random when VDDH rises before VDD.
      - Every en_h bit goes through ivls_lh_en_1; the other VDDH cells drive only the ungated status outputs.
@@ -148,7 +148,7 @@ Faults found while drawing ivls_lh_1
    * - N1
      - The lv NWell of an hv cell ends inside the cell (x = 1.44 in ivls_lh_1), while the band region above has no NWell. With an offset hv cell in the flipped row above, the two NWells face each other 0.48 um apart across the VDD rail (NW.b, 0.62). The first abutment run reported it.
      - A VDD NWell strip from y = 3.39 to 4.17 over the whole width, as kit cells have at the rail, with the well tie under VDD over the whole width. It keeps 0.31 um from the hv NMOS band (NW.d1 inside DigiBnd) and 1.80 um from the island.
-     - signoff abutment, passing in the landing run.
+     - signoff abutment, passing in the CI run.
    * - N2
      - Magic widens ThickGateOx narrower than 0.86 um (TGO.f) about its centre, so the oxide of a 0.30 um PMOS active from y = 0.70 starts at 0.42, 0.84 um from its flipped twin (TGO.e). The first abutment run reported it.
      - The template's oxide check counts the widening, and ivls_lh_1's island actives start at y = 0.74 (oxide from 0.46).

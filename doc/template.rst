@@ -8,7 +8,7 @@ layout/template.tcl holds every number below as a variable, once, and refuses a 
 Sign-off of the one-row template
 --------------------------------
 
-The one-row DigiBnd template is signed off for drc, abutment, lvs, pex, lef and original on ivls_lh_1 in the landing run of ci_time.rst: every item of those checks passed, with the abutment rows laying ivls_lh_1 beside itself and beside sg13g2_nand2_1, sg13g2_dfrbpq_1, sg13g2_fill_1, sg13g2_slgcp_1, sg13g2_dlhq_1, sg13g2_o21ai_1 and sg13g2_nor2b_1, side by side and in flipped rows. The two-row fallback was not needed and was not built. The signoff verdict of that run is OPEN, not PASS, because the Liberty, Verilog, spec benches and routed block are still on signoff/pending.
+The one-row DigiBnd template is signed off for drc, abutment, lvs, pex, lef and original on ivls_lh_1 in the run of .ci/run recorded in ci_time.rst: every item of those checks passed, with the abutment rows laying ivls_lh_1 beside itself and beside sg13g2_nand2_1, sg13g2_dfrbpq_1, sg13g2_fill_1, sg13g2_slgcp_1, sg13g2_dlhq_1, sg13g2_o21ai_1 and sg13g2_nor2b_1, side by side and in flipped rows. The two-row fallback was not needed and was not built. The signoff verdict of that run is OPEN, not PASS, because the Liberty, Verilog, spec benches and routed block are still on signoff/pending.
 
 Outline, rails and pins
 -----------------------
@@ -128,4 +128,19 @@ ivls_lh_1
 
 ivls_lh_1 is 30 sites wide (14.40 by 3.78 um, 54.43 um2 against 65.3 um2 for sg13g2_LevelUp). From left to right: the lv inverter that makes A_N, a gap of 1.80 um, then the island (x = 3.24 to 11.94) holding the latch PMOS (0.30/2.00 um), the output PMOS (two fingers of 0.54/0.40 um) and the island tie, and above it the band with MN1 and MN2 (two fingers of 1.00/0.45 um each) and the output NMOS (1.00/0.45 um). A reaches the MN1 gates in poly under the band, and A_N reaches the MN2 gates on the Metal1 track over it. The band's sources meet on Metal2 and reach VSS left of the island. The last 2.46 um hold no device, because the island must lie 2.10 from the side edge.
 
-On the schematic, benches/ivls_lh_1_switch.sp (ss, -40 C, VDD = 0.95 V, VDDH = 3.6 V, 10 fF) gives 1.62 ns rising and 1.98 ns falling. At the same point the lowest VDD that switches both ways within 10 ns is 0.87 V with the ss models and 0.84 V with sf (10 mV steps). At the typical corner the schematic gives 0.31 ns rising and 1.38 ns falling; the falling edge waits for the 2 um latch PMOS to pull n1 up.
+The delays below come from benches/ivls_lh_1_switch.sp (10 fF, 100 ps input edges), with the models, temperature and supplies changed by hand and, for the extracted column, the netlist that ``signoff extract signoff/ivlsreg.toml ivls_lh_1`` wrote to build/extracted. These runs were made while the cell was drawn; they are not repeated in CI, where the spec rows that will hold them are still pending.
+
+.. list-table::
+   :header-rows: 1
+
+   * - point
+     - schematic, rise / fall (ns)
+     - extracted, rise / fall (ns)
+   * - ss, -40 C, VDD 0.95 V, VDDH 3.6 V
+     - 1.62 / 1.98
+     - 1.88 / 2.28
+   * - tt, 25 C, VDD 1.2 V, VDDH 3.3 V
+     - 0.31 / 1.38
+     - 0.34 / 1.59
+
+The lowest VDD that switches both ways within 10 ns at -40 C and VDDH 3.6 V, in 10 mV steps, is 0.87 V with the ss models on both the schematic and the extracted netlist, and 0.84 V with sf on the schematic (0.85 V switched on the extracted netlist; lower points were not run). The falling edge waits for the 2 um latch PMOS to pull n1 up, which is the price of switching 80 mV below VDDL_min.

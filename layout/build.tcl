@@ -1,6 +1,3 @@
-# magic -dnull -noconsole -rcfile <kit magicrc> layout/build.tcl, with CELL and BUILD set
-# writes BUILD/mag/CELL.mag, BUILD/gds/CELL.gds and BUILD/lef/CELL.lef, or none of them
-
 proc build_fail {message} {
     puts stderr "layout: $message"
     exit 1

@@ -1,5 +1,3 @@
-# transistor rows, contacts and vias on top of template.tcl
-
 namespace eval devices {
     variable contact 0.16
     variable active_over_contact 0.07

@@ -1,7 +1,6 @@
-# one-row cell template for ivlsreg, in Magic with the ihp-sg13g2 tech
-# every length is in um, in cell coordinates (origin at the lower left, R0)
-
 namespace eval template {
+    # um, in the cell's own frame, R0
+
     # row
     variable height 3.78
     variable site 0.48

@@ -3,7 +3,7 @@ namespace import tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 if {![info exists env(PDK_ROOT)]} {
-    set env(PDK_ROOT) /opt/pdk
+    error "PDK_ROOT is not set"
 }
 set env(PDK) ihp-sg13g2
 set magicrc $env(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc

@@ -23,7 +23,7 @@ sf_cold is the contention point of the up-shifters and has no Liberty. The up-sh
 
 ## Set-up
 
-The machine needs Magic 8.3.613 or newer, ngspice 45, KLayout with its Python module, the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk), and `signoff`. On a fresh machine:
+The machine needs Magic 8.3.613 or newer, ngspice 45, KLayout with its Python module, the IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2` with PDK_ROOT exported, and `signoff`. On a fresh machine:
 
     git clone <this repository> ivlsreg && cd ivlsreg
     .ci/install
