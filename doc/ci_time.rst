@@ -1,0 +1,33 @@
+CI time
+=======
+
+CI must end within 60 minutes on a 2-core machine. The plan's budget is 3 minutes for installation, 4 for layout and extraction, 20 for characterisation, 5 for block place and route, 3 for the project's own tests and 25 for signoff. .ci/run prints the wall time of each stage, and the Makefile prints those of the own tests and of signoff inside ``make test``.
+
+Run of commit fb084fa
+---------------------
+
+.ci/run on a fresh clone of commit fb084fa, with an empty HOME, pinned to two cores (``taskset -c 0,1``) of an 8-core machine, on 2026-12-20. It ended green, with SIGNOFF OPEN.
+
+.. list-table::
+   :header-rows: 1
+
+   * - stage
+     - wall time (s)
+     - budget (s)
+   * - .ci/install (nothing was missing, so apt did not run)
+     - 0
+     - 180
+   * - ``make`` (layout of ivls_lh_1)
+     - 1
+     - 240
+   * - own tests (``tclsh tests/all.tcl``, 73 tests)
+     - 9
+     - 180
+   * - signoff (``signoff run signoff/ivlsreg.toml``)
+     - 33
+     - 1500
+   * - whole run
+     - 43
+     - 3600
+
+Signoff judged one cell, ivls_lh_1, so its 33 s are the cost of one cell. Of its checks, abutment took 30 s and drc 24 s, running side by side; faults (one planted fault through lvs) took 2 s. Characterisation, extraction for characterisation, and the block are not in CI yet, so their stages have no time (plan:ci:characterisation_time in signoff/pending).
