@@ -100,6 +100,15 @@ proc devices::row {kind x0 y0 width entries {span {}}} {
     return $centres
 }
 
+proc devices::column {row index} {
+    return [dict get $row $index]
+}
+
+# Metal1 as wide as a contacted source or drain
+proc devices::stripe {x y0 y1} {
+    template::rect metal1 [expr {$x - 0.13}] $y0 [expr {$x + 0.13}] $y1
+}
+
 # poly contact centred at x y, its metal spread along x or y
 proc devices::poly_contact {x y {along x}} {
     variable contact

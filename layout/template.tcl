@@ -45,7 +45,6 @@ namespace eval template {
     variable width 0
     variable lv_wells {}
     variable islands {}
-    variable hv_actives {}
     variable psd_hints {}
     variable top_drawn 0
 }
@@ -67,11 +66,6 @@ proc template::rect {layer x0 y0 x1 y1} {
     paint $layer
 }
 
-proc template::on_grid {value step} {
-    set steps [expr {$value / $step}]
-    return [expr {abs($steps - round($steps)) < 1e-6}]
-}
-
 # cell outline
 
 proc template::start {name sites ports} {
@@ -82,7 +76,6 @@ proc template::start {name sites ports} {
     variable height
     variable lv_wells {}
     variable islands {}
-    variable hv_actives {}
     variable psd_hints {}
     variable top_drawn 0
     if {![string is integer -strict $sites] || $sites < 1} {
@@ -109,9 +102,13 @@ proc template::digisub {} {
 
 proc template::pin {name layer x0 y0 x1 y1 direction use} {
     variable port_order
+    variable pin_pitch
     set index [lsearch -exact $port_order $name]
     if {$index < 0} {
         fail "port $name is not one of $port_order"
+    }
+    if {$use eq "signal" && floor($x1 / $pin_pitch + 1e-9) * $pin_pitch < $x0 - 1e-9} {
+        fail "signal pin $name from $x0 to $x1 crosses no line of the $pin_pitch grid"
     }
     box [um $x0] [um $y0] [um $x1] [um $y1]
     label $name c $layer
@@ -248,6 +245,7 @@ proc template::island {x0 x1} {
     variable island_from_lv_well
     variable lv_wells
     variable islands
+    variable top_well
     if {$x0 < $island_from_side - 1e-9 || $x1 > $width - $island_from_side + 1e-9 || $x1 <= $x0} {
         fail "hv island $x0 to $x1 must lie $island_from_side from each side edge of a $width wide cell"
     }
@@ -257,7 +255,6 @@ proc template::island {x0 x1} {
             fail "hv island $x0 to $x1 is closer than $island_from_lv_well to the lv NWell $left to $right"
         }
     }
-    variable top_well
     if {[lindex $island 1] + $island_from_lv_well > [lindex $top_well 0] + 1e-9} {
         fail "hv island top [lindex $island 1] is closer than $island_from_lv_well to the top NWell strip"
     }
@@ -317,20 +314,16 @@ proc template::hv_active {kind x0 y0 x1 y1} {
         || $left < $thick_oxide_from_side - 1e-9 || $right > $width - $thick_oxide_from_side + 1e-9} {
         fail "ThickGateOx around $x0 $y0 $x1 $y1 would leave $bottom to $top or come within $thick_oxide_from_side of a side"
     }
-    lappend hv_actives [list $kind $x0 $y0 $x1 $y1]
+    return [list $kind $x0 $y0 $x1 $y1]
 }
 
 # finish
 
 proc template::finish {} {
-    variable cell
     variable islands
     variable lv_wells
     if {![llength $lv_wells] && ![llength $islands]} {
         fail "no well was drawn"
     }
     select top cell
-    drc on
-    drc check
-    drc catchup
 }

@@ -29,14 +29,6 @@ set strap {1.83 2.01}
 set vss_y 2.58
 set vddh_via_y 0.975
 
-proc column {row index} {
-    return [dict get $row $index]
-}
-
-proc stripe {x y0 y1} {
-    template::rect metal1 [expr {$x - 0.13}] $y0 [expr {$x + 0.13}] $y1
-}
-
 template::start ivls_lh_1 $sites {A X VDD VDDH VSS}
 template::digisub
 template::rails
@@ -52,13 +44,13 @@ lassign $band_contacts contact_bottom contact_top
 set lv_nmos [devices::row lvn $lv_left $lv_nmos_bottom $lv_nmos_width {{sd VSS} {gate 0.13} {sd A_N}}]
 set lv_pmos [devices::row lvp $lv_left $lv_pmos_bottom $lv_pmos_width {{sd VDD} {gate 0.13} {sd A_N}}]
 template::lv_psd 0 [expr {$lv_left + 1.00}]
-set lv_source [column $lv_nmos 0]
-set lv_gate [column $lv_nmos 1]
-set lv_drain [column $lv_nmos 2]
+set lv_source [devices::column $lv_nmos 0]
+set lv_gate [devices::column $lv_nmos 1]
+set lv_drain [devices::column $lv_nmos 2]
 template::rect poly [expr {$lv_gate - 0.065}] $lv_nmos_bottom [expr {$lv_gate + 0.065}] $lv_pmos_bottom
-stripe $lv_source 0 [expr {$lv_nmos_bottom + $lv_nmos_width - 0.07}]
-stripe $lv_source [expr {$lv_pmos_bottom + 0.07}] 3.78
-stripe $lv_drain [expr {$lv_nmos_bottom + 0.07}] [lindex $track 1]
+devices::stripe $lv_source 0 [expr {$lv_nmos_bottom + $lv_nmos_width - 0.07}]
+devices::stripe $lv_source [expr {$lv_pmos_bottom + 0.07}] 3.78
+devices::stripe $lv_drain [expr {$lv_nmos_bottom + 0.07}] [lindex $track 1]
 
 # A: pin on the lv gate, poly on under the band to the MN1 gates
 set a_y 1.45
@@ -96,42 +88,42 @@ template::rect metal1 [expr {$tie_left + 0.02}] [expr {$island_active_bottom + 0
 set island_contact_bottom [expr {$island_active_bottom + 0.07}]
 
 # output NMOS in the band, its drain over the output PMOS drain
-set x_out [column $output 2]
+set x_out [devices::column $output 2]
 set output_nmos [devices::row hvn [expr {$x_out - 0.15}] $band_bottom [expr {$band_top - $band_bottom}] \
     [list {sd X} [list gate $hv_length] {sd VSS}] $band_contacts]
-set gate_left [expr {[column $output 3] - $output_pmos_length / 2}]
+set gate_left [expr {[devices::column $output 3] - $output_pmos_length / 2}]
 template::rect poly $gate_left $island_top [expr {$gate_left + $output_pmos_length}] $band_bottom
 
 # A on to the MN1 gates
 lassign $strap strap_bottom strap_top
-template::rect poly [expr {$lv_gate - 0.065}] $strap_bottom [expr {[column $band 3] + $hv_length / 2}] $strap_top
+template::rect poly [expr {$lv_gate - 0.065}] $strap_bottom [expr {[devices::column $band 3] + $hv_length / 2}] $strap_top
 
 # A_N over the band to the MN2 gates
 lassign $track track_bottom track_top
-template::rect poly [expr {[column $band 5] - $hv_length / 2}] [expr {$band_top + 0.07}] \
-    [expr {[column $band 7] + $hv_length / 2}] [expr {$band_top + 0.37}]
-devices::poly_contact [column $band 6] [expr {$band_top + 0.22}] x
-template::rect metal1 [expr {$lv_drain - 0.13}] $track_bottom [expr {[column $band 6] + 0.13}] $track_top
+template::rect poly [expr {[devices::column $band 5] - $hv_length / 2}] [expr {$band_top + 0.07}] \
+    [expr {[devices::column $band 7] + $hv_length / 2}] [expr {$band_top + 0.37}]
+devices::poly_contact [devices::column $band 6] [expr {$band_top + 0.22}] x
+template::rect metal1 [expr {$lv_drain - 0.13}] $track_bottom [expr {[devices::column $band 6] + 0.13}] $track_top
 
 # n1: MN1 drain, MP1 drain, MP2 and output gates
-set n1 [column $band 2]
-stripe $n1 [expr {$low_row - 0.08}] $contact_top
-devices::poly_contact [column $latch 3] $low_row x
-devices::poly_contact [column $output 1] $low_row x
-devices::poly_contact [column $output 3] $low_row x
-template::rect metal1 [expr {$n1 - 0.13}] [expr {$low_row - 0.08}] [expr {[column $output 3] + 0.13}] [expr {$low_row + 0.08}]
+set n1 [devices::column $band 2]
+devices::stripe $n1 [expr {$low_row - 0.08}] $contact_top
+devices::poly_contact [devices::column $latch 3] $low_row x
+devices::poly_contact [devices::column $output 1] $low_row x
+devices::poly_contact [devices::column $output 3] $low_row x
+template::rect metal1 [expr {$n1 - 0.13}] [expr {$low_row - 0.08}] [expr {[devices::column $output 3] + 0.13}] [expr {$low_row + 0.08}]
 
 # n2: MN2 drain down on to the MP1 gate, along to the MP2 drain
-set n2 [column $band 6]
-set latch_n2 [column $latch 4]
-stripe $n2 [expr {$high_row - 0.08}] $contact_top
+set n2 [devices::column $band 6]
+set latch_n2 [devices::column $latch 4]
+devices::stripe $n2 [expr {$high_row - 0.08}] $contact_top
 devices::poly_contact $n2 $high_row y
 template::rect poly [expr {$n2 - 0.15}] [expr {$island_active_bottom + $latch_width}] [expr {$n2 + 0.15}] $high_row
 template::rect metal1 [expr {$n2 - 0.13}] [expr {$high_row - 0.08}] [expr {$latch_n2 + 0.13}] [expr {$high_row + 0.08}]
-stripe $latch_n2 $island_contact_bottom [expr {$high_row + 0.08}]
+devices::stripe $latch_n2 $island_contact_bottom [expr {$high_row + 0.08}]
 
 # X
-stripe $x_out $island_contact_bottom $contact_top
+devices::stripe $x_out $island_contact_bottom $contact_top
 template::pin X metal1 [expr {$x_out - 0.13}] $contact_bottom [expr {$x_out + 0.13}] $contact_top output signal
 
 # VSS: band sources on Metal2, down to the rail left of the island
@@ -141,17 +133,17 @@ dict for {index x} $band {
         lappend sources $x
     }
 }
-lappend sources [column $output_nmos 2]
+lappend sources [devices::column $output_nmos 2]
 foreach x $sources {
     devices::via1 $x $vss_y
 }
 template::rect metal2 [expr {[lindex $sources 0] - 0.145}] [expr {$vss_y - 0.15}] [expr {[lindex $sources end] + 0.145}] [expr {$vss_y + 0.15}]
-stripe [lindex $sources 0] 0 $contact_bottom
+devices::stripe [lindex $sources 0] 0 $contact_bottom
 
 # VDDH: each source and the island tie up to the Metal3 pin
 lassign $template::vddh_pin pin_bottom pin_top
 set pin_middle [expr {($pin_bottom + $pin_top) / 2}]
-foreach x [list [column $latch 2] [column $output 0] [column $output 4] [expr {($tie_left + $tie_right) / 2}]] {
+foreach x [list [devices::column $latch 2] [devices::column $output 0] [devices::column $output 4] [expr {($tie_left + $tie_right) / 2}]] {
     template::rect metal1 [expr {$x - 0.15}] $island_contact_bottom [expr {$x + 0.15}] [expr {$vddh_via_y + 0.165}]
     devices::via1 $x $vddh_via_y
     devices::via2 $x $pin_middle

@@ -157,7 +157,7 @@ test nmos-left-0.69 {nmos 0.69 from the left edge} -body {
 test nmos-left-0.70 {nmos 0.70 from the left edge} -body {
     cell
     template::hv_active nmos 0.70 2.08 1.50 3.08
-} -result {{nmos 0.70 2.08 1.50 3.08}}
+} -result {nmos 0.70 2.08 1.50 3.08}
 
 test nmos-right-0.69 {nmos 0.69 from the right edge} -body {
     cell
@@ -167,7 +167,7 @@ test nmos-right-0.69 {nmos 0.69 from the right edge} -body {
 test nmos-right-0.70 {nmos 0.70 from the right edge} -body {
     cell
     template::hv_active nmos 8.00 2.08 8.90 3.08
-} -result {{nmos 8.00 2.08 8.90 3.08}}
+} -result {nmos 8.00 2.08 8.90 3.08}
 
 test nmos-top-3.09 {nmos top at 3.09} -body {
     cell
@@ -177,7 +177,7 @@ test nmos-top-3.09 {nmos top at 3.09} -body {
 test nmos-top-3.08 {nmos top at 3.08} -body {
     cell
     template::hv_active nmos 1.00 2.08 2.00 3.08
-} -result {{nmos 1.00 2.08 2.00 3.08}}
+} -result {nmos 1.00 2.08 2.00 3.08}
 
 test nmos-bottom-2.07 {nmos bottom at 2.07} -body {
     cell
@@ -203,7 +203,7 @@ test oxide-side-0.43 {oxide 0.43 from the side} -setup {
     llength [template::hv_active nmos 0.71 2.08 1.50 3.07]
 } -cleanup {
     set template::thick_oxide_grow $saved
-} -result 1
+} -result 5
 
 # a narrow active gets 0.86 of oxide about its centre
 test oxide-narrow-3.36 {narrow nmos oxide up to 3.36} -body {
@@ -214,7 +214,7 @@ test oxide-narrow-3.36 {narrow nmos oxide up to 3.36} -body {
 test oxide-narrow-3.35 {narrow nmos oxide up to 3.35} -body {
     cell
     llength [template::hv_active nmos 1.00 2.84 2.00 3.00]
-} -result 1
+} -result 5
 
 # hv pmos active
 test pmos-no-island {pmos with no island} -body {
@@ -238,7 +238,7 @@ test pmos-in-island {pmos filling the island and band} -body {
     cell
     template::island 2.10 4.00
     template::hv_active pmos 2.10 0.70 4.00 1.28
-} -result {{pmos 2.10 0.70 4.00 1.28}}
+} -result {pmos 2.10 0.70 4.00 1.28}
 
 test pmos-bottom-0.69 {pmos bottom at 0.69} -body {
     cell
@@ -375,6 +375,21 @@ test pin-unknown {pin not in the port list} -body {
 test pin-known {pin in the port list} -body {
     cell
     template::pin A metal1 0.35 1.25 0.61 1.65 input signal
+} -result {}
+
+test pin-off-grid {signal pin between two grid lines} -body {
+    cell
+    template::pin A metal1 0.49 1.25 0.95 1.65 input signal
+} -returnCodes error -match glob -result {template: limits: signal pin A from 0.49 to 0.95 crosses no line of the 0.48 grid}
+
+test pin-on-grid-line {signal pin starting on a grid line} -body {
+    cell
+    template::pin A metal1 0.48 1.25 0.74 1.65 input signal
+} -result {}
+
+test pin-supply-off-grid {a supply pin need not cross the grid} -body {
+    cell
+    template::pin VDDH metal3 0.49 1.16 0.95 1.36 bidirectional power
 } -result {}
 
 set failed $tcltest::numTests(Failed)
