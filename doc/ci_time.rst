@@ -3,10 +3,10 @@ CI time
 
 CI must end within 60 minutes on a 2-core machine. The plan's budget is 3 minutes for installation, 4 for layout and extraction, 20 for characterisation, 5 for block place and route, 3 for the project's own tests and 25 for signoff. .ci/run prints the wall time of each stage, and the Makefile prints those of the own tests and of signoff inside ``make test``.
 
-Run of commit fb084fa
+Run of commit e80f392
 ---------------------
 
-.ci/run on a fresh clone of commit fb084fa, with an empty HOME, pinned to two cores (``taskset -c 0,1``) of an 8-core machine, on 2026-12-20. It ended green, with SIGNOFF OPEN.
+.ci/run on a fresh clone of commit e80f392, with an empty HOME, pinned to two cores (``taskset -c 0,1``) of an 8-core machine, on 2026-12-20. It ended green, with SIGNOFF OPEN.
 
 .. list-table::
    :header-rows: 1
@@ -20,14 +20,14 @@ Run of commit fb084fa
    * - ``make`` (layout of ivls_lh_1)
      - 1
      - 240
-   * - own tests (``tclsh tests/all.tcl``, 73 tests)
-     - 9
+   * - own tests (``tclsh tests/all.tcl``, 76 tests)
+     - 8
      - 180
    * - signoff (``signoff run signoff/ivlsreg.toml``)
-     - 33
+     - 35
      - 1500
    * - whole run
-     - 43
+     - 44
      - 3600
 
-Signoff judged one cell, ivls_lh_1, so its 33 s are the cost of one cell. Of its checks, abutment took 30 s and drc 24 s, running side by side; faults (one planted fault through lvs) took 2 s. Characterisation, extraction for characterisation, and the block are not in CI yet, so their stages have no time (plan:ci:characterisation_time in signoff/pending).
+Signoff judged one cell, ivls_lh_1, so its 35 s are the cost of one cell. Of its checks, abutment took 32 s and drc 24 s, running side by side; faults (one planted fault through lvs) took 2 s. Characterisation, extraction for characterisation, and the block are not in CI yet, so their stages have no time (plan:ci:characterisation_time in signoff/pending).
