@@ -43,8 +43,6 @@ proc devices::row {kind x0 y0 width entries {span {}}} {
         || $contact_top - $contact_bottom < $contact - 1e-9} {
         template::fail "contacts $span do not fit in a $kind row from $y0 to $y1"
     }
-    set end [expr {$active_over_contact + $contact + $contact_to_gate}]
-    set middle [expr {2 * $contact_to_gate + $contact}]
     set x $x0
     set centres {}
     set previous ""

@@ -5,7 +5,6 @@ source [file join $here .. .. layout devices.tcl]
 # sizes
 set lv_nmos_width 0.64
 set lv_pmos_width 1.00
-set pull_down_fingers 2
 set latch_width 0.30
 set latch_length 2.00
 set output_pmos_width 0.54
@@ -59,14 +58,9 @@ template::rect poly 0.40 [expr {$a_y - 0.15}] $lv_gate [expr {$a_y + 0.15}]
 template::rect metal1 0.35 [expr {$a_y - 0.20}] 0.61 [expr {$a_y + 0.20}]
 template::pin A metal1 0.35 [expr {$a_y - 0.20}] 0.61 [expr {$a_y + 0.20}] input signal
 
-# pull-down band: MN1 on A, MN2 on A_N
-set entries {{sd VSS}}
-for {set finger 0} {$finger < $pull_down_fingers} {incr finger} {
-    lappend entries [list gate $hv_length] [list sd [expr {$finger % 2 ? "VSS" : "n1"}]]
-}
-for {set finger 0} {$finger < $pull_down_fingers} {incr finger} {
-    lappend entries [list gate $hv_length] [list sd [expr {$finger % 2 ? "VSS" : "n2"}]]
-}
+# pull-down band: MN1 on A, MN2 on A_N, two fingers each
+set entries [list {sd VSS} [list gate $hv_length] {sd n1} [list gate $hv_length] {sd VSS} \
+    [list gate $hv_length] {sd n2} [list gate $hv_length] {sd VSS}]
 set band [devices::row hvn $band_left $band_bottom [expr {$band_top - $band_bottom}] $entries $band_contacts]
 
 # latch, output PMOS and island tie
