@@ -38,13 +38,13 @@ lef: layout
 test: tests signoff
 
 # each prints its wall time, which doc/ci_time.rst keeps
+timed = start=$$(date +%s); $(2); status=$$?; echo "make: $(1) took $$(( $$(date +%s) - start )) s"; exit $$status
+
 tests: layout
-	@start=$$(date +%s); tclsh tests/all.tcl; status=$$?; \
-	echo "make: tests took $$(( $$(date +%s) - start )) s"; exit $$status
+	@$(call timed,tests,tclsh tests/all.tcl)
 
 signoff: layout
-	@start=$$(date +%s); signoff run signoff/ivlsreg.toml; status=$$?; \
-	echo "make: signoff took $$(( $$(date +%s) - start )) s"; exit $$status
+	@$(call timed,signoff,signoff run signoff/ivlsreg.toml)
 
 clean:
 	rm -rf $(BUILD)

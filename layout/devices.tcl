@@ -15,33 +15,19 @@ namespace eval devices {
 }
 
 # A row is a list of {sd NET} and {gate L} entries from left to right, the
-# ends being sd. It returns a dict of entry index to the x of its centre.
-# span, where given, is the y range of the source and drain contacts.
-proc devices::row {kind x0 y0 width entries {span {}}} {
+# ends being sd. place returns a dict of entry index to the x of its centre,
+# and the x where the row's diffusion ends, without drawing anything.
+proc devices::place {kind x0 entries} {
     variable kinds
     variable contact
     variable active_over_contact
     variable contact_to_gate
-    variable metal_over_contact
-    variable endcap
     if {![dict exists $kinds $kind]} {
         template::fail "no transistor kind '$kind'"
     }
-    lassign [dict get $kinds $kind] diffusion diffusion_contact thick least_length
+    set least_length [lindex [dict get $kinds $kind] 3]
     if {[lindex $entries 0 0] ne "sd" || [lindex $entries end 0] ne "sd"} {
         template::fail "a $kind row must start and end with a contacted source or drain"
-    }
-    if {$width < 2 * $active_over_contact + $contact - 1e-9} {
-        template::fail "a $kind row $width wide has no room for a contact"
-    }
-    set y1 [expr {$y0 + $width}]
-    if {$span eq ""} {
-        set span [list [expr {$y0 + $active_over_contact}] [expr {$y1 - $active_over_contact}]]
-    }
-    lassign $span contact_bottom contact_top
-    if {$contact_bottom < $y0 + $active_over_contact - 1e-9 || $contact_top > $y1 - $active_over_contact + 1e-9
-        || $contact_top - $contact_bottom < $contact - 1e-9} {
-        template::fail "contacts $span do not fit in a $kind row from $y0 to $y1"
     }
     set x $x0
     set centres {}
@@ -76,6 +62,30 @@ proc devices::row {kind x0 y0 width entries {span {}}} {
         set previous $what
         incr index
     }
+    return [list $centres $x]
+}
+
+# span, where given, is the y range of the source and drain contacts
+proc devices::row {kind x0 y0 width entries {span {}}} {
+    variable kinds
+    variable contact
+    variable active_over_contact
+    variable metal_over_contact
+    variable endcap
+    lassign [place $kind $x0 $entries] centres x
+    lassign [dict get $kinds $kind] diffusion diffusion_contact thick
+    if {$width < 2 * $active_over_contact + $contact - 1e-9} {
+        template::fail "a $kind row $width wide has no room for a contact"
+    }
+    set y1 [expr {$y0 + $width}]
+    if {$span eq ""} {
+        set span [list [expr {$y0 + $active_over_contact}] [expr {$y1 - $active_over_contact}]]
+    }
+    lassign $span contact_bottom contact_top
+    if {$contact_bottom < $y0 + $active_over_contact - 1e-9 || $contact_top > $y1 - $active_over_contact + 1e-9
+        || $contact_top - $contact_bottom < $contact - 1e-9} {
+        template::fail "contacts $span do not fit in a $kind row from $y0 to $y1"
+    }
     if {$thick ne ""} {
         template::hv_active $thick $x0 $y0 $x $y1
     }
@@ -104,7 +114,10 @@ proc devices::column {row index} {
 
 # Metal1 as wide as a contacted source or drain
 proc devices::stripe {x y0 y1} {
-    template::rect metal1 [expr {$x - 0.13}] $y0 [expr {$x + 0.13}] $y1
+    variable contact
+    variable metal_over_contact
+    set half [expr {$contact / 2 + $metal_over_contact}]
+    template::rect metal1 [expr {$x - $half}] $y0 [expr {$x + $half}] $y1
 }
 
 # poly contact centred at x y, its metal spread along x or y

@@ -306,12 +306,12 @@ proc template::hv_active {kind x0 y0 x1 y1} {
     # Magic widens a narrower oxide about its centre to TGO.f
     lassign $thick_oxide_limits bottom top
     set half [expr {$thick_oxide_width / 2}]
-    set low [expr {min($y0 - $thick_oxide_grow, ($y0 + $y1) / 2 - $half)}]
-    set high [expr {max($y1 + $thick_oxide_grow, ($y0 + $y1) / 2 + $half)}]
-    set left [expr {min($x0 - $thick_oxide_grow, ($x0 + $x1) / 2 - $half)}]
-    set right [expr {max($x1 + $thick_oxide_grow, ($x0 + $x1) / 2 + $half)}]
-    if {$low < $bottom - 1e-9 || $high > $top + 1e-9
-        || $left < $thick_oxide_from_side - 1e-9 || $right > $width - $thick_oxide_from_side + 1e-9} {
+    set oxide_bottom [expr {min($y0 - $thick_oxide_grow, ($y0 + $y1) / 2 - $half)}]
+    set oxide_top [expr {max($y1 + $thick_oxide_grow, ($y0 + $y1) / 2 + $half)}]
+    set oxide_left [expr {min($x0 - $thick_oxide_grow, ($x0 + $x1) / 2 - $half)}]
+    set oxide_right [expr {max($x1 + $thick_oxide_grow, ($x0 + $x1) / 2 + $half)}]
+    if {$oxide_bottom < $bottom - 1e-9 || $oxide_top > $top + 1e-9 || $oxide_left < $thick_oxide_from_side - 1e-9
+        || $oxide_right > $width - $thick_oxide_from_side + 1e-9} {
         fail "ThickGateOx around $x0 $y0 $x1 $y1 would leave $bottom to $top or come within $thick_oxide_from_side of a side"
     }
     return [list $kind $x0 $y0 $x1 $y1]

@@ -18,7 +18,6 @@ set lv_nmos_bottom 0.50
 set lv_pmos_bottom 2.30
 set lv_well_right 1.44
 set latch_left 3.55
-set band_left [expr {$latch_left - 0.83}]
 set island_active_bottom 0.74
 set band_contacts {2.15 2.97}
 set low_row 0.52
@@ -58,23 +57,26 @@ template::rect poly 0.40 [expr {$a_y - 0.15}] $lv_gate [expr {$a_y + 0.15}]
 template::rect metal1 0.35 [expr {$a_y - 0.20}] 0.61 [expr {$a_y + 0.20}]
 template::pin A metal1 0.35 [expr {$a_y - 0.20}] 0.61 [expr {$a_y + 0.20}] input signal
 
-# pull-down band: MN1 on A, MN2 on A_N, two fingers each
+# rows, the band's n1 drain over the latch's
 set entries [list {sd VSS} [list gate $hv_length] {sd n1} [list gate $hv_length] {sd VSS} \
     [list gate $hv_length] {sd n2} [list gate $hv_length] {sd VSS}]
+set latch_entries [list {sd n1} [list gate $latch_length] {sd VDDH} [list gate $latch_length] {sd n2}]
+set output_entries [list {sd VDDH} [list gate $output_pmos_length] {sd X} [list gate $output_pmos_length] {sd VDDH}]
+lassign [devices::place hvp $latch_left $latch_entries] latch latch_right
+set band_left [expr {[devices::column $latch 0] - [devices::column [lindex [devices::place hvn 0 $entries] 0] 2]}]
+set output_left [expr {$latch_right + 0.53}]
+lassign [devices::place hvp $output_left $output_entries] output output_right
+set tie_left [expr {$output_right + 0.40}]
+set tie_right [expr {$tie_left + 0.30}]
+
+# pull-down band: MN1 on A, MN2 on A_N, two fingers each
 set band [devices::row hvn $band_left $band_bottom [expr {$band_top - $band_bottom}] $entries $band_contacts]
 
 # latch, output PMOS and island tie
-set latch_right [expr {$latch_left + 2 * 0.34 + 0.38 + 2 * $latch_length}]
-set output_left [expr {$latch_right + 0.53}]
-set output_right [expr {$output_left + 2 * 0.34 + 0.38 + 2 * $output_pmos_length}]
-set tie_left [expr {$output_right + 0.40}]
-set tie_right [expr {$tie_left + 0.30}]
 template::island [expr {$latch_left - 0.31}] [expr {$tie_right + 0.24}]
-set latch [devices::row hvp $latch_left $island_active_bottom $latch_width \
-    [list {sd n1} [list gate $latch_length] {sd VDDH} [list gate $latch_length] {sd n2}]]
-set output [devices::row hvp $output_left $island_active_bottom $output_pmos_width \
-    [list {sd VDDH} [list gate $output_pmos_length] {sd X} [list gate $output_pmos_length] {sd VDDH}]]
-template::island_psd [expr {$latch_left - 0.18}] [expr {$output_right - 0.34 + 0.40}]
+devices::row hvp $latch_left $island_active_bottom $latch_width $latch_entries
+devices::row hvp $output_left $island_active_bottom $output_pmos_width $output_entries
+template::island_psd [expr {$latch_left - 0.18}] [expr {[devices::column $output 3] + $output_pmos_length / 2 + 0.40}]
 template::hv_active pmos $tie_left $island_active_bottom $tie_right $island_top
 template::rect hvnsd $tie_left $island_active_bottom $tie_right $island_top
 template::rect hvnsc [expr {$tie_left + 0.07}] [expr {$island_active_bottom + 0.07}] [expr {$tie_right - 0.07}] [expr {$island_top - 0.07}]
@@ -83,8 +85,10 @@ set island_contact_bottom [expr {$island_active_bottom + 0.07}]
 
 # output NMOS in the band, its drain over the output PMOS drain
 set x_out [devices::column $output 2]
-set output_nmos [devices::row hvn [expr {$x_out - 0.15}] $band_bottom [expr {$band_top - $band_bottom}] \
-    [list {sd X} [list gate $hv_length] {sd VSS}] $band_contacts]
+set output_nmos_entries [list {sd X} [list gate $hv_length] {sd VSS}]
+set output_nmos_left [expr {$x_out - [devices::column [lindex [devices::place hvn 0 $output_nmos_entries] 0] 0]}]
+set output_nmos [devices::row hvn $output_nmos_left $band_bottom [expr {$band_top - $band_bottom}] \
+    $output_nmos_entries $band_contacts]
 set gate_left [expr {[devices::column $output 3] - $output_pmos_length / 2}]
 template::rect poly $gate_left $island_top [expr {$gate_left + $output_pmos_length}] $band_bottom
 
