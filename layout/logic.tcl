@@ -166,9 +166,6 @@ proc logic::node_rows {name row} {
     }
     set narrow [tcl::mathfunc::min {*}$widths]
     set wide [tcl::mathfunc::max {*}$widths]
-    if {[dict get $items($name) $row] eq "-" && $narrow != $wide} {
-        fail "gates of unequal width share the uncontacted node $name"
-    }
     lassign [row_extent $row $narrow] low high
     set cut [list [expr {$low + $active_over_contact}] [expr {$high - $active_over_contact}]]
     return [list [row_extent $row $wide] $cut]
@@ -388,6 +385,21 @@ proc logic::distance {shapes_a shapes_b} {
 proc logic::place {x0 {grid {}}} {
     variable position
     variable extents
+    variable order
+    variable items
+    foreach name $order {
+        foreach row {n p} {
+            if {[dict get $items($name) kind] eq "node" && [dict get $items($name) $row] eq "-"} {
+                set widths [lmap gate [neighbours $name $row] {dict get $items($gate) ${row}_width}]
+                if {[llength $widths] != 2} {
+                    fail "the uncontacted node $name needs a gate on each side"
+                }
+                if {[lindex $widths 0] != [lindex $widths 1]} {
+                    fail "gates of unequal width share the uncontacted node $name"
+                }
+            }
+        }
+    }
     set placed {}
     foreach object [objects] {
         set shapes [shapes $object]
