@@ -153,3 +153,35 @@ Faults found while drawing ivls_lh_1
      - Magic widens ThickGateOx narrower than 0.86 um (TGO.f) about its centre, so the oxide of a 0.30 um PMOS active from y = 0.70 starts at 0.42, 0.84 um from its flipped twin (TGO.e). The first abutment run reported it.
      - The template's oxide check counts the widening, and ivls_lh_1's island actives start at y = 0.74 (oxide from 0.46).
      - tests/template.test and signoff abutment.
+
+Review of the first block and the characterisation plan
+-------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - finding
+     - failing case
+     - fix
+     - covered by
+   * - R1
+     - 600 yield runs and 200 margin runs of about 8 transients at 2.4 s each, with the widened-PMOS fault's rerun, come to about 68 minutes on 2 cores against 25 for signoff.
+     - A 50 ps maximum step in the Monte Carlo benches and a coarser margin bisection.
+     - Not run yet: the yield and margin benches are not written (plan:study:mismatch), so CI has no Monte Carlo stage to time.
+   * - R2
+     - The flip-flops cost about ten times the up-shifter a nanosecond, so three cells times three corners is not a budget.
+     - Characterisation is budgeted by count times the cost of one transient, each bench's step is chosen against a run at a tenth of it, and counts are cut where a table is smooth.
+     - Not run yet: the characteriser is not written (plan:view:liberty, plan:ci:characterisation_time).
+   * - R3
+     - A limit between strobe and clk derived at typ is 0.12 ns short at slow, and an Icarus test that accepts either word passes a limit of 0 ns.
+     - Limits derived at slow and constrained by OpenSTA at every corner, and Icarus asked for the new word at one limit and the old word at the other.
+     - Not run yet: the block is not built (plan:block:timing, plan:block:gate_simulation).
+   * - R4
+     - ivdfrbp2_1's Q_N rises on reset, so an arc list without RESET_B to Q_N leaves signoff's liberty check reporting it missing.
+     - RESET_B to Q and to Q_N are both characterised.
+     - Not run yet: no Liberty is written (plan:view:liberty).
+   * - R5
+     - With VDD taken from the corner, the slow corner's margin reads 210 mV instead of 80 mV, so the 3-sigma gate rests on sf_cold alone.
+     - ``vdd = 0.95`` in the ``at`` of contention_margin and contention_margin_sigma, as switching_yield has. The locked specification carries it, and signoff/ivlsreg.limits.toml was copied from it (commit dc39d70).
+     - signoff lock passes on the copy. The margin bench that reads it is not written yet (ivlsreg:spec:contention_margin).

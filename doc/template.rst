@@ -123,6 +123,46 @@ Drawing rules of the cells
 
 Metal1 that runs beside a rail for more than 1 um keeps 0.22 from it (M1.e, the rail being wider than 0.30): ivls_lh_1's lowest Metal1 row lies at y = 0.44 to 0.60, and its track under the VDD rail at y = 3.17 to 3.33. Magic cuts a via in any area of the cut plus 0.005 a side, so devices.tcl draws via areas with the enclosure that the metals need. Contacts in the NMOS band stop at y = 2.97, which leaves room for one Metal1 track above them.
 
+lv logic rows
+-------------
+
+Thin-oxide logic with more than a few transistors (the flip-flops) is drawn by layout/logic.tcl from a list of nodes and gates, left to right, with the NMOS row at the bottom and the PMOS row at the top. Each gate is a column of poly. A node names the net of each row's diffusion between two gates, contacted, shared without a contact, or empty, and two contacted nodes in a row end one diffusion island and start another. The procedure places every column as far left as the layout rules allow against every column already placed, and refuses a wire that comes within its spacing of another net. layout/flop.tcl describes a flip-flop bit in these terms.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 30 34
+
+   * - item
+     - layer
+     - value
+     - reason
+   * - lv NMOS active
+     - Activ
+     - from y = 0.48, 0.42 wide (0.74 for an output inverter)
+     - pSD.j (0.30 from an NFET gate) against the tie strip's pSD, which ends at y = 0.18
+   * - lv PMOS active
+     - Activ
+     - up to y = 3.30, 0.42 wide (1.12 for an output inverter)
+     - pSD.i (0.30 past a PFET gate) inside the lv pSD, which ends at y = 3.60
+   * - contact stripes
+     - Metal1
+     - 0.26 wide, as tall as the contacts
+     - M1.c1 taken across the row, which leaves 0.18 to the middle lanes
+   * - middle lanes
+     - Metal1 and Metal2
+     - y = 1.16 (RESET_B), 1.58 (cp), 2.06 (cn), 2.54 (cp)
+     - a poly contact with a Via1 on it sits on each lane; lanes carrying the two pieces of one split gate are 0.48 apart, so that the pieces keep Gat.b
+   * - Via1
+     - Via1
+     - a 0.21 square area, with its Metal1 landing lengthened along y and its Metal2 landing along x
+     - Magic cuts the via in the area and takes it as the landing on both metals, and Metal2 tracks 0.42 apart keep Mn.b with landings 0.21 tall
+   * - pins
+     - Metal1
+     - 0.16 wide, crossing a line of the 0.48 grid; input pins reach down to y = 0.55
+     - the cell's Metal2 lies between y = 0.69 and 3.19, so a router can land a Via1 on each pin below it
+
+A clocked gate of a transmission-gate flip-flop has cn on one row and cp on the other, so its poly is cut in the middle and each piece reaches its own lane. Both clocks' pieces must reach a lane in the order of their rows in every split column, and the master and slave use the two clocks the other way round, so cp runs on two Metal2 tracks (1.58 and 2.54) on either side of cn. The clock pair joins them at its cp node.
+
 ivls_lh_1
 ---------
 
