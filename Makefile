@@ -7,7 +7,7 @@ export PDK_ROOT PDK
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 BUILD := build
 CELLS := ivls_lh_1
-LAYOUT_SOURCES := layout/template.tcl layout/devices.tcl layout/build.tcl
+LAYOUT_SOURCES := layout/template.tcl layout/devices.tcl layout/upshift.tcl layout/build.tcl
 
 .DELETE_ON_ERROR:
 .PHONY: all layout lef test tests signoff clean

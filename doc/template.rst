@@ -109,8 +109,8 @@ Thick-oxide devices
      - 0.40 round every hv PFET gate (pSD.i1), merged with the tie strip's pSD (pSD.b), and one shape, which leaves no small hole (pSD.l)
    * - hv NMOS band
      - Activ
-     - y = 2.08 to 3.08, 0.70 or more from each side edge
-     - 0.40 from the island's pSD (pSD.j1), and 0.40 from a kit neighbour's pSD, which overhangs 0.30
+     - y = 2.08 to 3.08, 0.70 or more from each side edge and 0.31 or more from every lv NWell
+     - 0.40 from the island's pSD (pSD.j1), and 0.40 from a kit neighbour's pSD, which overhangs 0.30. NW.d1 in DigiBnd against the lv NWell, checked by ``template::hv_nmos_clear``
    * - ThickGateOx
      - ThickGateOx (44/0)
      - within y = 0.43 to 3.35 and 0.43 from each side edge
@@ -122,6 +122,52 @@ Drawing rules of the cells
 --------------------------
 
 Metal1 that runs beside a rail for more than 1 um keeps 0.22 from it (M1.e, the rail being wider than 0.30): ivls_lh_1's lowest Metal1 row lies at y = 0.44 to 0.60, and its track under the VDD rail at y = 3.17 to 3.33. Magic cuts a via in any area of the cut plus 0.005 a side, so devices.tcl draws via areas with the enclosure that the metals need. Contacts in the NMOS band stop at y = 2.97, which leaves room for one Metal1 track above them.
+
+hv stage of the up-shifters
+---------------------------
+
+layout/upshift.tcl draws the hv part of an up-shifter to the right of its lv section: the pull-down NMOS on s and sb, the cross-coupled latch PMOS, the output inverter on VDDH, the island tie and the VDDH pin with a via stack on every VDDH source. ``upshift::place x0 sizes`` computes the stage without drawing it, so that the cell width is known before ``template::start``. ``upshift::stage x0 sizes ?pin?`` draws it after the rails, the ties, the top NWell strip and the lv NWell (``template::lv_well 0 x0``), and names the output pin (Q unless given). x0 is the right edge of the lv NWell, and the thin-oxide Activ of the lv section must end at x0 - 0.31 or further left.
+
+``sizes`` is a dict with one entry a device, each written as in the schematic (``w`` is the total width, ``ng`` defaults to 1). The latch PMOS have one finger each.
+
+.. list-table::
+   :header-rows: 1
+
+   * - key
+     - devices
+     - ivlsdfrbp_1
+   * - pull_down
+     - MN1 on s, MN2 on sb, each
+     - ``{w 3.00 l 0.45 ng 3}``
+   * - latch
+     - MP1, MP2, each
+     - ``{w 0.30 l 1.50}``
+   * - output_pmos
+     - MP3
+     - ``{w 0.54 l 0.40 ng 1}``
+   * - output_nmos
+     - MN3
+     - ``{w 2.00 l 0.45 ng 2}``
+
+Both procedures return a dict with the keys below, and ``upshift::place`` also returns the positions that ``upshift::stage`` draws from.
+
+.. list-table::
+   :header-rows: 1
+
+   * - key
+     - value
+   * - width
+     - cell width that the stage needs, the right edge of the island plus 2.10 rounded up to a whole site, and never less than the band's right end plus 0.70
+   * - s
+     - y of the s stub, 1.79
+   * - sb
+     - y of the sb stub, 3.25
+
+s and sb arrive as Metal2 stubs 0.20 wide that reach left to x0, where the lv section continues them. Apart from these stubs and the full-width VDDH pin, the stage draws nothing left of x0 + 0.31.
+
+From left to right the island holds the output PMOS, the latch and the N+ tie, and starts 1.80 right of x0. The band starts with MN3 under the first output drain and its VSS contact left of the island, followed by MN1 and MN2, which share a VSS contact with the device before them where the finger width and count allow. MN3's gate is joined to MP3's by poly below the band. The n1 gates meet on the low row under the island, and n2 on the high row above it. s reaches the MN1 gates through a contact under the band, and sb reaches the MN2 gates along the Metal1 track over the band. The band sources meet on Metal2 and reach VSS at the band's first contact and at any contact right of the island. The output pin is a Metal1 bar at y = 1.42 to 1.72, at least 0.48 wide, so it crosses a line of the grid wherever x0 falls.
+
+With ivlsdfrbp_1's sizes the island is 6.41 wide and the stage needs 10.31 right of x0 before the width is rounded to a site. ``upshift::place`` stops with a template error when a sizing leaves no room for one of its contacts.
 
 ivls_lh_1
 ---------

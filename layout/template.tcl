@@ -34,6 +34,7 @@ namespace eval template {
     variable hv_pmos_active {0.70 1.28}
     variable hv_nmos_band {2.08 3.08}
     variable hv_nmos_from_side 0.70
+    variable hv_nmos_from_lv_well 0.31
     variable thick_oxide_grow 0.27
     variable thick_oxide_width 0.86
     variable thick_oxide_limits {0.43 3.35}
@@ -315,6 +316,18 @@ proc template::hv_active {kind x0 y0 x1 y1} {
         fail "ThickGateOx around $x0 $y0 $x1 $y1 would leave $bottom to $top or come within $thick_oxide_from_side of a side"
     }
     return [list $kind $x0 $y0 $x1 $y1]
+}
+
+# The band lies level with every lv NWell, so only x counts for NW.d1 in DigiBnd.
+proc template::hv_nmos_clear {x0 x1} {
+    variable lv_wells
+    variable hv_nmos_from_lv_well
+    foreach well $lv_wells {
+        lassign $well left right
+        if {$x0 < $right + $hv_nmos_from_lv_well - 1e-9 && $x1 > $left - $hv_nmos_from_lv_well + 1e-9} {
+            fail "hv NMOS active $x0 to $x1 is closer than $hv_nmos_from_lv_well to the lv NWell $left to $right"
+        }
+    }
 }
 
 # finish

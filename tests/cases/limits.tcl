@@ -216,6 +216,31 @@ test oxide-narrow-3.35 {narrow nmos oxide up to 3.35} -body {
     llength [template::hv_active nmos 1.00 2.84 2.00 3.00]
 } -result 5
 
+# hv nmos beside an lv well
+test nmos-well-right-0.30 {nmos 0.30 right of a well} -body {
+    cell
+    template::lv_well 0 2.00
+    template::hv_nmos_clear 2.30 3.50
+} -returnCodes error -match glob -result {template: limits: hv NMOS active 2.30 to 3.50 is closer than 0.31 to the lv NWell -0.24 to 2.0*}
+
+test nmos-well-right-0.31 {nmos 0.31 right of a well} -body {
+    cell
+    template::lv_well 0 2.00
+    template::hv_nmos_clear 2.31 3.50
+} -result {}
+
+test nmos-well-left-0.30 {nmos 0.30 left of a well} -body {
+    cell
+    template::lv_well 7.00 9.60
+    template::hv_nmos_clear 5.00 6.70
+} -returnCodes error -match glob -result {template: limits: hv NMOS active 5.00 to 6.70 is closer than 0.31 to the lv NWell 7.0* to 9.8*}
+
+test nmos-well-left-0.31 {nmos 0.31 left of a well} -body {
+    cell
+    template::lv_well 7.00 9.60
+    template::hv_nmos_clear 5.00 6.69
+} -result {}
+
 # hv pmos active
 test pmos-no-island {pmos with no island} -body {
     cell

@@ -47,7 +47,7 @@ The Makefile exports `PDK=ihp-sg13g2`, which the project's .spiceinit needs. A c
 | folder | contents |
 |---|---|
 | cells/CELL/ | CELL.spice (schematic, written by hand), CELL.tcl (Magic layout script) |
-| layout/ | template.tcl (the one-row template), devices.tcl (transistor rows, contacts, vias), build.tcl (writes the views) |
+| layout/ | template.tcl (the one-row template), devices.tcl (transistor rows, contacts, vias), upshift.tcl (the hv stage of the up-shifters), build.tcl (writes the views) |
 | lef/ | LEF abstracts written by Magic, committed |
 | benches/ | ngspice decks |
 | signoff/ | ivlsreg.toml, ivlsreg.limits.toml, pending |
