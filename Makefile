@@ -6,7 +6,7 @@ export PDK_ROOT PDK
 
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 BUILD := build
-CELLS := ivls_lh_1 ivdfrbp2_1
+CELLS := ivls_lh_1 ivdfrbp2_1 ivlsdfrbp_1
 LAYOUT_SOURCES := $(wildcard layout/*.tcl)
 
 .DELETE_ON_ERROR:

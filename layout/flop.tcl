@@ -137,8 +137,8 @@ proc flop::bit {prefix index reverse outputs} {
 
     # s and sb
     logic::vertical ${p}b8 $s 0.70 3.00
-    logic::pad ${p}sbf both $clock_low $sb
     if {$outputs} {
+        logic::pad ${p}sbf both $clock_low $sb
         logic::vertical ${p}b11 $q 0.70 3.00
         logic::vertical ${p}b14 $q_bar 0.70 3.00
 
@@ -158,6 +158,16 @@ proc flop::bit {prefix index reverse outputs} {
         logic::vertical ${p}b11x $sb 0.70 $clock_high
         logic::wire m1 $sb $clock_high ${p}b11x ${p}b12
         logic::vertical ${p}b12 $sb $clock_high 3.00
+    } else {
+        # s leaves on Metal2 at clock_low and sb at clock_high, from the NAND on
+        logic::via ${p}b8 $clock_low $s
+        logic::pad ${p}snand both $clock_low $s via alone
+        logic::pad ${p}sbf both $clock_low $sb
+        logic::wire m1 $sb $clock_low ${p}sbf ${p}b11
+        logic::vertical ${p}b11 $sb $bottom_track 3.00
+        logic::wire m1 $sb $bottom_track ${p}b11 ${p}b12
+        logic::vertical ${p}b12 $sb 0.70 $clock_high
+        logic::via ${p}b12 $clock_high $sb
     }
 }
 
