@@ -7,6 +7,7 @@ if {![info exists env(PDK_ROOT)]} {
 }
 set env(PDK) ihp-sg13g2
 cd $root
+source [file join $root tests spice.tcl]
 
 close [file tempfile folder /tmp/ivlsreg_bench]
 file delete $folder
@@ -16,72 +17,12 @@ file mkdir $folder
 # and with its cell netlist taken from include when given
 proc deck {vdd {include ""}} {
     global root folder
-    set channel [open $root/benches/ivls_lh_1_switch.sp]
-    set text [read $channel]
-    close $channel
-    regsub -line {^\.param vdd=\S+} $text ".param vdd=$vdd" text
-    regsub -line {^tran .*$} $text "&\nset wr_singlescale\nset wr_vecnames\nwrdata $folder/wave_$vdd.txt v(a) v(x)" text
+    set edits [list {^\.param vdd=\S+} ".param vdd=$vdd" \
+        {^tran .*$} "&\nset wr_singlescale\nset wr_vecnames\nwrdata $folder/wave_$vdd.txt v(a) v(x)"]
     if {$include ne ""} {
-        regsub -line {^\.include .*$} $text ".include $include" text
+        lappend edits {^\.include .*$} ".include $include"
     }
-    set path $folder/deck_$vdd.sp
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-    return $path
-}
-
-# runs a deck from the project root and returns its exit status and output
-proc bench {path} {
-    set status [catch {exec ngspice -b $path </dev/null 2>@1} output]
-    return [list $status $output]
-}
-
-proc printed {output name} {
-    if {![regexp -line "^$name = (\\S+)" $output -> value]} {
-        return ""
-    }
-    return $value
-}
-
-proc wave {path} {
-    set channel [open $path]
-    gets $channel
-    set rows {}
-    while {[gets $channel line] >= 0} {
-        if {[llength $line] == 3} {
-            lappend rows $line
-        }
-    }
-    close $channel
-    return $rows
-}
-
-# first time after start at which column crosses level going rise or fall,
-# interpolated between the two samples either side
-proc crossing {rows column level edge start} {
-    set previous ""
-    foreach row $rows {
-        set time [lindex $row 0]
-        set value [lindex $row $column]
-        if {$previous ne "" && $time > $start} {
-            lassign $previous time0 value0
-            if {($edge eq "rise" && $value0 < $level && $value >= $level)
-                || ($edge eq "fall" && $value0 > $level && $value <= $level)} {
-                return [expr {$time0 + ($level - $value0) * ($time - $time0) / ($value - $value0)}]
-            }
-        }
-        set previous [list $time $value]
-    }
-    error "no $edge crossing of $level after $start"
-}
-
-proc parameter {path name} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    regexp -line "^\\.param .*\\m$name=(\\S+)" $text -> value
-    return $value
+    return [edited $root/benches/ivls_lh_1_switch.sp $folder/deck_$vdd.sp $edits]
 }
 
 # printed and waveform delays in ns, with any disagreement over 1 % or 5 ps
