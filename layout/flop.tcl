@@ -14,6 +14,10 @@ namespace eval flop {
 
     variable output_n_width 0.74
     variable output_p_width 1.12
+
+    # the clock pair drives both clock tracks of every bit, which couple to each other
+    variable clock_n_width 0.64
+    variable clock_p_width 0.84
 }
 
 proc flop::emit {items reverse} {
@@ -171,22 +175,24 @@ proc flop::bit {prefix index reverse outputs} {
     }
 }
 
-# the shared clock pair: cn = !CLK, cp = CLK
+# the shared clock pair: cn = !CLK, cp = CLK; its wider rows leave the CLK
+# pad above the reset lane
 proc flop::clock {prefix} {
     variable clock_low
     variable clock_bar
     variable clock_high
-    variable reset
     variable pin_bottom
+    variable clock_n_width
+    variable clock_p_width
     set p $prefix
     emit [list \
         [list node ${p}c0 cn cn] \
-        [list gate ${p}clk CLK CLK] \
+        [list gate ${p}clk CLK CLK $clock_n_width $clock_p_width] \
         [list node ${p}c1 VSS VDD] \
-        [list gate ${p}cinv cn cn] \
+        [list gate ${p}cinv cn cn $clock_n_width $clock_p_width] \
         [list node ${p}c2 cp cp]] 0
-    logic::pad ${p}clk both $reset CLK
-    logic::vertical ${p}clk CLK $pin_bottom $reset
+    logic::pad ${p}clk both $clock_low CLK
+    logic::vertical ${p}clk CLK $pin_bottom $clock_low
     logic::vertical ${p}c0 cn 0.70 3.00
     logic::via ${p}c0 $clock_bar cn
     logic::pad ${p}cinv both $clock_bar cn via alone

@@ -1,10 +1,10 @@
 * ivdfrbp2_1: two D flip-flops with asynchronous active-low reset, one clock pair
 .subckt ivdfrbp2_1 D0 D1 CLK RESET_B Q0 Q1 Q_N0 Q_N1 VDD VSS
 * clock pair, shared by both bits
-XNC0 cn CLK VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1
-XPC0 cn CLK VDD VDD sg13_lv_pmos w=0.42u l=0.13u ng=1
-XNC1 cp cn VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1
-XPC1 cp cn VDD VDD sg13_lv_pmos w=0.42u l=0.13u ng=1
+XNC0 cn CLK VSS VSS sg13_lv_nmos w=0.64u l=0.13u ng=1
+XPC0 cn CLK VDD VDD sg13_lv_pmos w=0.84u l=0.13u ng=1
+XNC1 cp cn VSS VSS sg13_lv_nmos w=0.64u l=0.13u ng=1
+XPC1 cp cn VDD VDD sg13_lv_pmos w=0.84u l=0.13u ng=1
 X0 D0 RESET_B cn cp Q0 Q_N0 VDD VSS ivdfrbp2_1_bit
 X1 D1 RESET_B cn cp Q1 Q_N1 VDD VSS ivdfrbp2_1_bit
 .ends

@@ -31,9 +31,9 @@ template::lv_well 0 $template::width
 template::lv_psd 0 $template::width
 logic::draw
 
-foreach {item pin direction} {0.d D0 input 1.d D1 input c.clk CLK input rst RESET_B input} {
+foreach {item pin top} [list 0.d D0 $flop::reset 1.d D1 $flop::reset c.clk CLK $flop::clock_low rst RESET_B $flop::reset] {
     set x [logic::x $item]
-    template::pin $pin metal1 [expr {$x - 0.08}] $flop::pin_bottom [expr {$x + 0.08}] $flop::reset $direction signal
+    template::pin $pin metal1 [expr {$x - 0.08}] $flop::pin_bottom [expr {$x + 0.08}] $top input signal
 }
 foreach {item pin} {0.b11 Q0 0.b14 Q_N0 1.b11 Q1 1.b14 Q_N1} {
     set x [logic::x $item]

@@ -1,10 +1,10 @@
 * ivlsdfrbp_1: D flip-flop with asynchronous active-low reset, Q on VDDH
 .subckt ivlsdfrbp_1 D CLK RESET_B Q VDD VDDH VSS
 * clock pair
-XNC0 cn CLK VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1
-XPC0 cn CLK VDD VDD sg13_lv_pmos w=0.42u l=0.13u ng=1
-XNC1 cp cn VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1
-XPC1 cp cn VDD VDD sg13_lv_pmos w=0.42u l=0.13u ng=1
+XNC0 cn CLK VSS VSS sg13_lv_nmos w=0.64u l=0.13u ng=1
+XPC0 cn CLK VDD VDD sg13_lv_pmos w=0.84u l=0.13u ng=1
+XNC1 cp cn VSS VSS sg13_lv_nmos w=0.64u l=0.13u ng=1
+XPC1 cp cn VDD VDD sg13_lv_pmos w=0.84u l=0.13u ng=1
 * input gate, so that reset holds the master at 0
 XN0 x D xa VSS sg13_lv_nmos w=0.42u l=0.13u ng=1
 XN1 xa RESET_B VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1

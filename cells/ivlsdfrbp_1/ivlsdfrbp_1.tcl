@@ -51,8 +51,8 @@ template::rect metal2 [expr {$step - 0.10}] [expr {$sb_y - 0.10}] $x0 [expr {$sb
 
 upshift::stage $x0 $sizes
 
-foreach {item pin} {f.d D c.clk CLK rst RESET_B} {
+foreach {item pin top} [list f.d D $flop::reset c.clk CLK $flop::clock_low rst RESET_B $flop::reset] {
     set x [logic::x $item]
-    template::pin $pin metal1 [expr {$x - 0.08}] $flop::pin_bottom [expr {$x + 0.08}] $flop::reset input signal
+    template::pin $pin metal1 [expr {$x - 0.08}] $flop::pin_bottom [expr {$x + 0.08}] $top input signal
 }
 template::finish
