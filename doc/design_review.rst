@@ -185,3 +185,23 @@ Review of the first block and the characterisation plan
      - With VDD taken from the corner, the slow corner's margin reads 210 mV instead of 80 mV, so the 3-sigma gate rests on sf_cold alone.
      - ``vdd = 0.95`` in the ``at`` of contention_margin and contention_margin_sigma, as switching_yield has. The locked specification carries it, and signoff/ivlsreg.limits.toml was copied from it (commit dc39d70).
      - signoff lock passes on the copy. The margin bench that reads it is not written yet (ivlsreg:spec:contention_margin).
+
+Found while drawing the flip-flops
+----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - finding
+     - failing case
+     - fix
+     - covered by
+   * - F1
+     - The plan shares one local clock inverter pair between the bits of a multi-bit flop. Drawn with 0.42 um devices, the pair drives two cp tracks and a cn track across the whole of ivdfrbp2_1, which couple by about 6 fF, and cp rose 0.53 ns after CLK at the slow corner, so CLK to Q falling was 0.99 ns on the extracted netlist against the 1.0 ns of dfrbp2_tpd_fall.
+     - The clock pair is 0.64 um NMOS and 0.84 um PMOS (layout/flop.tcl), which brings the delay to 0.73 ns. ivdfrbp4_1 will load it twice as much and needs its own sizing.
+     - Row dfrbp2_tpd_fall at the slow corner, met in the CI run of commit e15afe0.
+   * - F2
+     - The hv stage's ThickGateOx must keep 0.27 from thin-oxide Activ (TGO.b) and its NMOS band 0.34 (TGO.d), but the template does not know where an lv section's Activ lies, so only the rule that lv Activ ends 0.31 left of the lv NWell's edge holds them. A band placed at that edge plus 0.31 would clear TGO.d by 0.01 um.
+     - layout/upshift.tcl starts the band at least 1.28 um right of the lv NWell's edge. The template has no check of its own for it.
+     - signoff drc and abutment on ivlsdfrbp_1, passing in the CI run of commit e15afe0. No template test holds the rule.

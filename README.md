@@ -1,12 +1,14 @@
 # ivlsreg
 
-ivlsreg is a cell kit for IHP SG13G2 with which 1.2 V control logic drives 3.3 V output-stage enables. Its cells sit in ordinary 3.78 um rows beside sg13g2_stdcell, take VDDH on a Metal3 pin of their own on the 1.26 um track, and keep every thick-oxide NWell island 1.80 um from any NWell of another net. The plan holds up- and down-shifters, flip-flops whose Q leaves on VDDH, multi-bit flops, an hv buffer and a 16-bit shadow register block built from them. So far ivls_lh_1, the up-shifter, is built; signoff/pending lists every part that is not.
+ivlsreg is a cell kit for IHP SG13G2 with which 1.2 V control logic drives 3.3 V output-stage enables. Its cells sit in ordinary 3.78 um rows beside sg13g2_stdcell, take VDDH on a Metal3 pin of their own on the 1.26 um track, and keep every thick-oxide NWell island 1.80 um from any NWell of another net. The plan holds up- and down-shifters, flip-flops whose Q leaves on VDDH, multi-bit flops, an hv buffer and a 16-bit shadow register block built from them. So far the three central cells are built; signoff/pending lists every part that is not.
 
-| cell | function | area (um2) | status |
-|---|---|---|---|
-| ivls_lh_1 | X = A, VDD to VDDH | 54.43 | layout, schematic and LEF; Liberty and Verilog to come |
+| cell | function | area (um2) | nearest kit area (um2) | status |
+|---|---|---|---|---|
+| ivls_lh_1 | X = A, VDD to VDDH | 54.43 | 65.3 (sg13g2_LevelUp) | layout, schematic, LEF, measure set; Liberty and Verilog to come |
+| ivdfrbp2_1 | two D flip-flops with reset, Q and Q_N | 94.35 | 105.24 (two sg13g2_dfrbp_1) | as above |
+| ivlsdfrbp_1 | D flip-flop with reset, Q on VDDH | 83.46 | 117.92 (sg13g2_dfrbp_1 and sg13g2_LevelUp) | as above |
 
-The area is signoff's ivls_lh_1.area_um2 (the cell boundary, 14.40 by 3.78 um) from the run recorded in doc/ci_time.rst. The kit's nearest circuit, sg13g2_LevelUp in the IO library, is 65.3 um2.
+Areas are signoff's CELL.area_um2 (the cell boundary) from the run recorded in doc/ci_time.rst. doc/cells.rst describes each cell with its pins and measured figures.
 
 ## Supplies and corners
 
@@ -47,12 +49,12 @@ The Makefile exports `PDK=ihp-sg13g2`, which the project's .spiceinit needs. A c
 | folder | contents |
 |---|---|
 | cells/CELL/ | CELL.spice (schematic, written by hand), CELL.tcl (Magic layout script) |
-| layout/ | template.tcl (the one-row template), devices.tcl (transistor rows, contacts, vias), upshift.tcl (the hv stage of the up-shifters), build.tcl (writes the views) |
+| layout/ | template.tcl (the one-row template), devices.tcl (transistor rows, contacts, vias), logic.tcl (lv logic rows placed by rule), flop.tcl (a flip-flop bit and the clock pair), upshift.tcl (the hv stage of the up-shifters), build.tcl (writes the views) |
 | lef/ | LEF abstracts written by Magic, committed |
-| benches/ | ngspice decks |
+| benches/ | ngspice decks: the measure set of each cell, which signoff runs, and the switching bench of ivls_lh_1 |
 | signoff/ | ivlsreg.toml, ivlsreg.limits.toml, pending |
 | tests/ | tcltest suites (`tclsh tests/all.tcl`), cases/, fixtures/, faults/ |
-| doc/ | template.rst, design_review.rst, ci_time.rst |
+| doc/ | template.rst, cells.rst, design_review.rst, ci_time.rst |
 | .ci/ | install and run |
 
 lib/, verilog/, char/, tools/ and block/ are kept for the views and the block that are still on signoff/pending.
