@@ -9,10 +9,16 @@ BUILD := build
 CELLS := ivls_lh_1 ivdfrbp2_1 ivlsdfrbp_1
 LAYOUT_SOURCES := $(wildcard layout/*.tcl)
 
-.DELETE_ON_ERROR:
-.PHONY: all layout lef test tests signoff clean
+CORNERS := typ slow fast
+LIBRARY_typ := ivlsreg_typ_1p20V_3p30V_25C
+LIBRARY_slow := ivlsreg_slow_1p08V_3p00V_125C
+LIBRARY_fast := ivlsreg_fast_1p32V_3p60V_m40C
+CHAR_SOURCES := $(wildcard char/*.tcl) .spiceinit
 
-all: layout
+.DELETE_ON_ERROR:
+.PHONY: all layout extract characterise lef lib test tests signoff clean
+
+all: layout characterise
 
 layout: $(foreach cell,$(CELLS),$(BUILD)/gds/$(cell).gds)
 
@@ -31,9 +37,38 @@ $(BUILD)/gds/$(1).gds $(BUILD)/mag/$(1).mag $(BUILD)/lef/$(1).lef &: cells/$(1)/
 endef
 $(foreach cell,$(CELLS),$(eval $(call cell_layout,$(cell))))
 
-# the committed LEF is refreshed from the build by hand, and signoff holds the two equal
+# the netlist that signoff simulates is the one characterised
+extract: $(foreach cell,$(CELLS),$(BUILD)/extracted/$(cell).spice)
+
+# one run for every cell, since signoff keeps one work folder
+$(foreach cell,$(CELLS),$(BUILD)/extracted/$(cell).spice) &: $(foreach cell,$(CELLS),$(BUILD)/gds/$(cell).gds cells/$(cell)/$(cell).spice)
+	@mkdir -p $(BUILD)/log
+	@signoff extract signoff/ivlsreg.toml $(CELLS) >$(BUILD)/log/extract.log 2>&1 \
+		|| { tail -n 5 $(BUILD)/log/extract.log >&2; exit 1; }
+
+# one job a cell and corner, so make -j sets the worker count
+define cell_corner
+$(BUILD)/char/$(2)/$(1).tcl: $(BUILD)/extracted/$(1).spice $(CHAR_SOURCES)
+	@mkdir -p $(BUILD)/char/$(2)
+	@$$(call timed,char $(1) $(2),tclsh char/char.tcl $(1) $(2) $$< $$@)
+endef
+$(foreach corner,$(CORNERS),$(foreach cell,$(CELLS),$(eval $(call cell_corner,$(cell),$(corner)))))
+
+define corner_library
+$(BUILD)/lib/$(LIBRARY_$(1)).lib: $(foreach cell,$(CELLS),$(BUILD)/char/$(1)/$(cell).tcl $(BUILD)/lef/$(cell).lef)
+	@mkdir -p $(BUILD)/lib
+	@tclsh char/liberty.tcl $(1) $$@ $(foreach cell,$(CELLS),$(BUILD)/char/$(1)/$(cell).tcl $(BUILD)/lef/$(cell).lef)
+endef
+$(foreach corner,$(CORNERS),$(eval $(call corner_library,$(corner))))
+
+characterise: $(foreach corner,$(CORNERS),$(BUILD)/lib/$(LIBRARY_$(corner)).lib)
+
+# the committed LEF and Liberty are refreshed from the build by hand, and signoff holds them equal
 lef: layout
 	cp $(foreach cell,$(CELLS),$(BUILD)/lef/$(cell).lef) lef/
+
+lib: characterise
+	cp $(foreach corner,$(CORNERS),$(BUILD)/lib/$(LIBRARY_$(corner)).lib) lib/
 
 test: tests signoff
 

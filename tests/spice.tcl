@@ -30,73 +30,16 @@ proc printed {output name} {
     return $value
 }
 
-# rows of a wrdata file written with wr_singlescale and wr_vecnames
+source [file join [file dirname [file dirname [file normalize [info script]]]] char wave.tcl]
+
+# rows of a wrdata file, without its names
 proc wave {path} {
-    set channel [open $path]
-    set columns [llength [gets $channel]]
-    set rows {}
-    while {[gets $channel line] >= 0} {
-        if {[llength $line] == $columns} {
-            lappend rows $line
-        }
-    }
-    close $channel
-    return $rows
+    return [lindex [wave::read $path] 1]
 }
 
-# every time at which column crosses level going rise or fall, interpolated
-# between the two samples either side
-proc crossings {rows column level edge} {
-    set times {}
-    set previous ""
-    foreach row $rows {
-        set time [lindex $row 0]
-        set value [lindex $row $column]
-        if {$previous ne ""} {
-            lassign $previous time0 value0
-            if {($edge eq "rise" && $value0 < $level && $value >= $level)
-                || ($edge eq "fall" && $value0 > $level && $value <= $level)} {
-                lappend times [expr {$time0 + ($level - $value0) * ($time - $time0) / ($value - $value0)}]
-            }
-        }
-        set previous [list $time $value]
-    }
-    return $times
-}
-
-# first crossing after start
-proc crossing {rows column level edge start} {
-    foreach time [crossings $rows $column $level $edge] {
-        if {$time > $start} {
-            return $time
-        }
-    }
-    error "no $edge crossing of $level after $start"
-}
-
-# mean of column from start to end, by the trapezoidal rule on the samples
-# with both ends interpolated
-proc mean {rows column start end} {
-    set area 0.0
-    set previous ""
-    foreach row $rows {
-        set time [lindex $row 0]
-        set value [lindex $row $column]
-        if {$previous ne ""} {
-            lassign $previous time0 value0
-            set from [expr {max($time0, $start)}]
-            set to [expr {min($time, $end)}]
-            if {$to > $from} {
-                set slope [expr {($value - $value0) / ($time - $time0)}]
-                set first [expr {$value0 + $slope * ($from - $time0)}]
-                set last [expr {$value0 + $slope * ($to - $time0)}]
-                set area [expr {$area + 0.5 * ($first + $last) * ($to - $from)}]
-            }
-        }
-        set previous [list $time $value]
-    }
-    return [expr {$area / ($end - $start)}]
-}
+interp alias {} crossings {} wave::crossings
+interp alias {} crossing {} wave::crossing
+interp alias {} mean {} wave::mean
 
 proc parameter {path name} {
     set channel [open $path]
