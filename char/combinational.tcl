@@ -4,7 +4,8 @@ namespace eval combinational {
     variable half 10e-9
     variable lead 1e-9
     variable step 10e-12
-    variable max_step 100e-12
+    # a tenth of it moves no delay by 1 % (tests/char.test)
+    variable max_step 1e-9
 }
 
 # Every point of the table is one transient in which the input rises and
