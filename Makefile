@@ -16,9 +16,9 @@ LIBRARY_fast := ivlsreg_fast_1p32V_3p60V_m40C
 CHAR_SOURCES := $(wildcard char/*.tcl) .spiceinit
 
 .DELETE_ON_ERROR:
-.PHONY: all layout extract characterise lef lib test tests signoff clean
+.PHONY: all layout extract characterise verilog lef lib test tests signoff clean
 
-all: layout characterise
+all: layout characterise verilog
 
 layout: $(foreach cell,$(CELLS),$(BUILD)/gds/$(cell).gds)
 
@@ -63,12 +63,20 @@ $(foreach corner,$(CORNERS),$(eval $(call corner_library,$(corner))))
 
 characterise: $(foreach corner,$(CORNERS),$(BUILD)/lib/$(LIBRARY_$(corner)).lib)
 
+# models from the typ Liberty
+verilog: $(foreach cell,$(CELLS),$(BUILD)/verilog/$(cell).v)
+
+$(foreach cell,$(CELLS),$(BUILD)/verilog/$(cell).v) &: $(BUILD)/lib/$(LIBRARY_typ).lib tools/verilog.tcl tools/liberty.tcl
+	@mkdir -p $(BUILD)/verilog
+	@tclsh tools/verilog.tcl $< $(BUILD)/verilog
+
 # the committed LEF and Liberty are refreshed from the build by hand, and signoff holds them equal
 lef: layout
 	cp $(foreach cell,$(CELLS),$(BUILD)/lef/$(cell).lef) lef/
 
-lib: characterise
+lib: characterise verilog
 	cp $(foreach corner,$(CORNERS),$(BUILD)/lib/$(LIBRARY_$(corner)).lib) lib/
+	cp $(foreach cell,$(CELLS),$(BUILD)/verilog/$(cell).v) verilog/
 
 test: tests signoff
 
