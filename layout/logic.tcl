@@ -1,5 +1,6 @@
 namespace eval logic {
-    # rows, in the cell's own frame
+    # rows, in the cell's own frame; the NMOS keep pSD.j (0.30) from the tie
+    # strip's pSD, and the PMOS keep pSD.i inside the lv pSD, which ends at 3.60
     variable n_bottom 0.48
     variable p_top 3.30
     variable width 0.42
