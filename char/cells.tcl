@@ -6,7 +6,13 @@ namespace eval cells {
     variable data_slew 0.08
 
     # Each cell names its ports in the schematic's order, the supply of every
-    # signal pin, and what the characteriser must measure.
+    # signal pin, and what the characteriser must measure. A flop also names,
+    # for each bit, its master node, which holds the complement of the bit,
+    # and its slave node, which holds the bit, as the extracted netlist calls
+    # them, the time in ns that its slowest output edge needs to settle at the
+    # slow corner into the largest load, and the indices of the slews and
+    # loads that it simulates; the tables are interpolated in between, where
+    # they are smooth (0.08 ns and 4 fF).
     variable cells {
         ivls_lh_1 {
             kind combinational
@@ -25,6 +31,10 @@ namespace eval cells {
             inputs {D0 VDD D1 VDD CLK VDD RESET_B VDD}
             outputs {Q0 {VDD IQ0} Q1 {VDD IQ1} Q_N0 {VDD IQN0} Q_N1 {VDD IQN1}}
             bits {{D0 Q0 Q_N0 IQ0 IQN0} {D1 Q1 Q_N1 IQ1 IQN1}}
+            storage {{x0_m x0_s} {x1_m x1_s}}
+            settle 3
+            simulated_slews {0 2 3 4}
+            simulated_loads {0 2 3 4}
             drive 1
         }
         ivlsdfrbp_1 {
@@ -34,6 +44,10 @@ namespace eval cells {
             inputs {D VDD CLK VDD RESET_B VDD}
             outputs {Q {VDDH IQ}}
             bits {{D Q {} IQ IQN}}
+            storage {{m s}}
+            settle 6
+            simulated_slews {0 2 3 4}
+            simulated_loads {0 2 3 4}
             drive 1
         }
     }

@@ -1,0 +1,213 @@
+package require tcltest
+namespace import tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+if {![info exists env(PDK_ROOT)]} {
+    error "PDK_ROOT is not set"
+}
+set env(PDK) ihp-sg13g2
+cd $root
+source [file join $root tests spice.tcl]
+foreach file {spice cells sequential} {
+    source [file join $root char $file.tcl]
+}
+
+close [file tempfile folder /tmp/ivlsreg_sequential]
+file delete $folder
+file mkdir $folder
+
+set cases [file join $root tests cases]
+set flat [file join $cases ivdfrbp2_1_flat.spice]
+set resolution $sequential::resolution
+set reach $sequential::reach
+
+# drives a search against a cell whose pass and fail edge is at edge, a
+# passing probe reporting delay as the metastability law gives it near the
+# edge, and returns the search's value
+proc converge {search edge {tau 0}} {
+    while {![sequential::settled $search]} {
+        set value [sequential::next_value search]
+        if {$value eq ""} {
+            break
+        }
+        set passed [expr {$value >= $edge}]
+        set delay ""
+        if {$passed && $tau > 0} {
+            set delay [expr {400e-12 - $tau * log(($value - $edge) / 100e-12 + 1e-9)}]
+        }
+        set search [sequential::record $search $value $passed $delay]
+    }
+    return [dict get $search high]
+}
+
+# ps past the edge, or the error
+proc past {guess edge {tau 0}} {
+    set search [sequential::search probe $guess 20e-12 50e-12]
+    if {[catch {converge $search $edge $tau} value]} {
+        return $value
+    }
+    return [format %.3f [expr {($value - $edge) * 1e12}]]
+}
+
+proc within {value low high} {
+    expr {[string is double -strict $value] && $value >= $low && $value <= $high}
+}
+
+# searches
+
+test sequential-search-resolution {a bracket as wide as the resolution settles, and one just wider does not} -body {
+    set search [sequential::search probe 0 20e-12 50e-12]
+    dict set search low 100e-12
+    dict set search high [expr {100e-12 + $resolution}]
+    set settled [sequential::settled $search]
+    dict set search high [expr {100e-12 + $resolution * 1.001}]
+    list $settled [sequential::settled $search]
+} -result {1 0}
+
+test sequential-search-edge {the value passes and lies within the resolution of the edge, from either side} -body {
+    set result {}
+    foreach {guess edge} {0 123.4e-12 300e-12 -57.1e-12 0 -0.3e-12} {
+        lappend result [within [past $guess $edge] 0 [expr {$resolution * 1e12}]]
+    }
+    set result
+} -result {1 1 1}
+
+test sequential-search-metastable {delays from the metastability law still leave the value within the resolution} -body {
+    set result {}
+    foreach {guess edge} {0 123.4e-12 300e-12 -57.1e-12} {
+        lappend result [within [past $guess $edge 50e-12] 0 [expr {$resolution * 1e12}]]
+    }
+    set result
+} -result {1 1}
+
+test sequential-search-reach {an edge just inside the reach is found, and one just past it stops the search} -body {
+    list [within [past 0 [expr {$reach - 1e-12}]] 0 [expr {$resolution * 1e12}]] \
+        [within [past 0 [expr {1e-12 - $reach}]] 0 [expr {$resolution * 1e12}]] \
+        [string match {probe: no edge within 4 ns of the start at 0 ns} [past 0 [expr {$reach + 1e-12}]]] \
+        [string match {probe: no edge within 4 ns of the start at 0 ns} [past 0 [expr {-$reach - 1e-12}]]]
+} -result {1 1 1 1}
+
+test sequential-search-rounds {a search that needs more probes than the limit stops} -body {
+    set saved $sequential::rounds
+    set sequential::rounds 4
+    set result [past 0 2e-9]
+    set sequential::rounds $saved
+    set result
+} -result {probe: no edge within 4 probes}
+
+test sequential-search-floor {a value at or below the floor fails without a run} -body {
+    set search [sequential::search pulse 10e-12 20e-12 50e-12 0]
+    set probes {}
+    while {![sequential::settled $search]} {
+        set value [sequential::next_value search]
+        if {$value eq ""} {
+            break
+        }
+        lappend probes $value
+        set search [sequential::record $search $value 1]
+    }
+    list [expr {[tcl::mathfunc::min {*}$probes] > 0}] [dict get $search low]
+} -result {1 0}
+
+# worst and later values
+
+test sequential-combine-slower-bit {several bits pass only together, with the later delay, in either order} -body {
+    list [sequential::combine {{1 2e-10} {1 3e-10}}] [sequential::combine {{1 3e-10} {1 2e-10}}] \
+        [sequential::combine {{1 2e-10} {0 {}}}] [sequential::combine {{0 {}} {1 2e-10}}]
+} -result {{1 3e-10} {1 3e-10} {0 {}} {0 {}}}
+
+test sequential-slower-reset-state {reset takes the slower clock level, in either order} -body {
+    list [sequential::slower {154e-12 55e-12} {157e-12 56e-12}] [sequential::slower {157e-12 56e-12} {154e-12 55e-12}]
+} -result {{157e-12 56e-12} {157e-12 56e-12}}
+
+# The clock pulse probe stores 1 in one bit and 0 in the other. Storing 1 is
+# the later of the two, and narrowing a bit's slave transmission gate makes
+# it later still, so 220 ps passes the flat cell in both orders and fails
+# whichever bit is narrowed, stored 1 in bit 0 or in bit 1.
+test sequential-pulse-slower-bit {a clock pulse fails when the slower bit fails, whichever bit it is} -body {
+    set result {}
+    foreach {netlist patterns} [list $flat {{0 1} {1 0}} \
+            $cases/ivdfrbp2_1_slow0.spice {{0 1}} $cases/ivdfrbp2_1_slow1.spice {{1 0}}] {
+        set trials [lmap pattern $patterns {sequential::pulse_probe ivdfrbp2_1 typ high $pattern 220e-12}]
+        set waves [sequential::simulate ivdfrbp2_1 typ $netlist $folder pulse[llength $result] $trials]
+        foreach trial $trials wave $waves {
+            lappend result [lindex [sequential::combine [sequential::verdicts ivdfrbp2_1 typ $trial $wave]] 0]
+        }
+    }
+    set result
+} -result {1 1 0 0}
+
+# netlists and measures
+
+test sequential-missing-netlist {a missing netlist stops the characteriser naming the cell} -body {
+    set status [catch {exec tclsh char/char.tcl ivdfrbp2_1 typ $folder/missing.spice $folder/missing.tcl} output]
+    list $status [string match "char: ivdfrbp2_1 at typ: no netlist $folder/missing.spice*" $output]
+} -result {1 1}
+
+test sequential-garbled-netlist {a netlist cut short stops the characteriser naming the cell} -body {
+    set status [catch {exec tclsh char/char.tcl ivdfrbp2_1 typ $cases/ivdfrbp2_1_garbled.spice $folder/garbled.tcl} output]
+    list $status [string match "char: ivdfrbp2_1 at typ: * holds no whole subcircuit ivdfrbp2_1*" $output]
+} -result {1 1}
+
+test sequential-missing-node {a netlist without a storage node is refused} -body {
+    edited $flat $folder/renamed.spice {x0_s x0_t}
+    catch {sequential::check_netlist ivdfrbp2_1 $folder/renamed.spice} message
+    set message
+} -match glob -result {* has no node x0_s in ivdfrbp2_1}
+
+test sequential-failed-run {a netlist that ngspice cannot load stops the searches with its error} -body {
+    edited $flat $folder/unknown.spice {{^(XN12_0 .*) sg13_lv_nmos} {\1 sg13_lv_nmoz}}
+    set probes {{rise 0} {rise 0}}
+    set trial [sequential::data_probe ivdfrbp2_1 typ setup $probes 40e-12]
+    catch {sequential::session ivdfrbp2_1 typ $folder/unknown.spice $folder/unknown $trial} message
+    set message
+} -match glob -result {ngspice in */unknown, setup: Error: unknown subckt: *sg13_lv_nmoz*}
+
+test sequential-failed-measure {an output that never crosses stops the measure naming the arc} -body {
+    set rows {}
+    foreach time {0 1e-9 2e-9 3e-9} {
+        lappend rows [list $time 0.0 0.0]
+    }
+    set wave [list {time 0 v(clk) 1 v(q0) 2} $rows]
+    catch {sequential::timing ivdfrbp2_1 typ $wave Q0 rise 1e-9 80e-12 "CLK to Q0 rise at slew 0.08 ns"} message
+    set message
+} -result {CLK to Q0 rise at slew 0.08 ns: Q0 never rises through 0.6 V}
+
+test sequential-stuck-output {a cell whose Q0 cannot switch fails the first clock arc} -body {
+    edited $flat $folder/stuck.spice {{^(XN12_0 Q0) x0_sb} {\1 VSS} {^(XP12_0 Q0) x0_sb} {\1 VSS}}
+    set trials [sequential::arc_trials ivdfrbp2_1 typ 80e-12 10e-15]
+    set waves [sequential::simulate ivdfrbp2_1 typ $folder/stuck.spice $folder stuck $trials]
+    catch {sequential::arc_values ivdfrbp2_1 typ $trials $waves 80e-12 10e-15 0} message
+    set message
+} -match glob -result {CLK edge at slew 0.08 ns, load 0.01 pF: Q0 is not at 0 by * ns}
+
+# A setup time found by the search must pass in a fresh run at its value and
+# fail 30 % short of it. A value twice the edge passes both, and half of it
+# or the falling edge's (near 0) fails the first.
+test sequential-setup-check {the rising setup time passes at its value and fails 30 % short of it} -body {
+    set groups [sequential::groups ivdfrbp2_1 setup 0 0.04]
+    set groups [lrange $groups 0 0]
+    set searches {}
+    foreach name [sequential::members [lindex $groups 0]] {
+        dict set searches $name [sequential::search $name 80e-12 16e-12 50e-12]
+    }
+    set probes {{rise 0} {rise 0}}
+    set session [sequential::session ivdfrbp2_1 typ $flat $folder/session \
+        [sequential::data_probe ivdfrbp2_1 typ setup $probes 40e-12]]
+    set searches [sequential::rounds setup session $groups $searches]
+    sequential::finish $session
+    set values [lmap name [dict keys $searches] {dict get $searches $name high}]
+    set trials {}
+    foreach share {1 0.7} {
+        set probes [lmap value $values {list rise [expr {$share * $value}]}]
+        lappend trials [sequential::data_probe ivdfrbp2_1 typ setup $probes 40e-12]
+    }
+    set waves [sequential::simulate ivdfrbp2_1 typ $flat $folder check $trials]
+    set result [lmap trial $trials wave $waves {
+        lmap verdict [sequential::verdicts ivdfrbp2_1 typ $trial $wave] {lindex $verdict 0}
+    }]
+    list [expr {[lindex $values 0] > 50e-12}] $result
+} -result {1 {{1 1} {0 0}}}
+
+file delete -force $folder
+cleanupTests
