@@ -3,6 +3,66 @@ CI time
 
 CI must end within 60 minutes on a 2-core machine. The plan's budget is 3 minutes for installation, 4 for layout and extraction, 20 for characterisation, 5 for block place and route, 3 for the project's own tests and 25 for signoff. .ci/run prints the wall time of each stage, and the Makefile prints those of the own tests and of signoff inside ``make test``.
 
+Run of commit ded1288
+---------------------
+
+.ci/run on a fresh clone of commit ded1288, with an empty HOME, pinned to two cores (``taskset -c 0,1``) of an 8-core machine, on 2026-12-20, with the three central cells characterised at three corners inside ``make -j2``. It ended green, with SIGNOFF OPEN.
+
+.. list-table::
+   :header-rows: 1
+
+   * - stage
+     - wall time (s)
+     - budget (s)
+   * - .ci/install (nothing was missing, so apt did not run)
+     - 1
+     - 180
+   * - ``make -j2`` (layout, extraction, characterisation, Liberty and Verilog of three cells)
+     - 349
+     - 240 for layout and extraction, 1200 for characterisation
+   * - own tests (``tclsh tests/all.tcl``, 181 tests)
+     - 53
+     - 180
+   * - signoff (``signoff run signoff/ivlsreg.toml``)
+     - 585
+     - 1500
+   * - whole run
+     - 988
+     - 3600
+
+Of signoff's checks, arcs took 394 s, logic 325 s, spec 250 s and faults 190 s (the logic fault simulates ivdfrbp2_1 again), side by side on the two cores. Signoff grew from 78 s to 585 s with the Liberty and Verilog of three cells, so its share must be measured again as cells are added.
+
+Characterisation
+^^^^^^^^^^^^^^^^
+
+Each job is one cell at one corner, with one ngspice thread, two jobs at a time. Times are from the run above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - transients at each corner
+     - typ (s)
+     - slow (s)
+     - fast (s)
+   * - ivls_lh_1
+     - 25 table points, in one ngspice run, and 2 operating points
+     - 6
+     - 6
+     - 6
+   * - ivdfrbp2_1
+     - 33 for the table points (16 simulated, 9 interpolated, with two runs each), 125 to 148 searches in 29 to 33 rounds, one operating point of 12 states
+     - 126
+     - 122
+     - 103
+   * - ivlsdfrbp_1
+     - 33 for the table points, 151 to 190 searches in 28 to 36 rounds, one operating point of 12 states
+     - 114
+     - 109
+     - 93
+
+A table transient of the up-shifter costs about 0.25 s, a flop's table point about 2 s and a search transient 0.45 to 0.6 s. The three cells took 685 CPU-seconds, 343 s on the two cores. By count, with ivdfrbp4_1 at twice ivdfrbp2_1, ivedfrbp2_1 at 1.1 times it, ivls_lh_en_1 at twice ivls_lh_1 and the other combinational cells at one ivls_lh_1 each, the nine cells of the plan come to about 1,860 CPU-seconds, 15.5 minutes on 2 cores, against the budget of 20. To keep to it, a flop's tables simulate 16 of their 25 points and interpolate the rest, its leakage takes the 12 states in which every bit is alike, and the energy of D and RESET_B is taken at three slews.
+
 Run of commit e15afe0
 ---------------------
 

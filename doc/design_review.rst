@@ -172,7 +172,7 @@ Review of the first block and the characterisation plan
    * - R2
      - The flip-flops cost about ten times the up-shifter a nanosecond, so three cells times three corners is not a budget.
      - Characterisation is budgeted by count times the cost of one transient, each bench's step is chosen against a run at a tenth of it, and counts are cut where a table is smooth.
-     - Not run yet: the characteriser is not written (plan:view:liberty, plan:ci:characterisation_time).
+     - The characterisation time table in ci_time.rst (the .ci/run of commit ded1288), with the count of transients for each cell and corner and the extrapolation to nine cells.
    * - R3
      - A limit between strobe and clk derived at typ is 0.12 ns short at slow, and an Icarus test that accepts either word passes a limit of 0 ns.
      - Limits derived at slow and constrained by OpenSTA at every corner, and Icarus asked for the new word at one limit and the old word at the other.
@@ -180,7 +180,7 @@ Review of the first block and the characterisation plan
    * - R4
      - ivdfrbp2_1's Q_N rises on reset, so an arc list without RESET_B to Q_N leaves signoff's liberty check reporting it missing.
      - RESET_B to Q and to Q_N are both characterised.
-     - Not run yet: no Liberty is written (plan:view:liberty).
+     - The preset arcs RESET_B to Q_N0 and Q_N1 in ivdfrbp2_1's Liberty at every corner. signoff's liberty check, which reports a missing arc, passes in the CI run of commit ded1288.
    * - R5
      - With VDD taken from the corner, the slow corner's margin reads 210 mV instead of 80 mV, so the 3-sigma gate rests on sf_cold alone.
      - ``vdd = 0.95`` in the ``at`` of contention_margin and contention_margin_sigma, as switching_yield has. The locked specification carries it, and signoff/ivlsreg.limits.toml was copied from it (commit dc39d70).

@@ -14,6 +14,8 @@ char/ writes the Liberty of ivlsreg at the corners typ, slow and fast. It simula
 
 Every table point of a combinational cell is one transient in which the input rises and falls once; all points run in one ngspice process and are measured from the written waveforms. A delay runs from the input's 50 % crossing to the output's, each of its own supply, and a transition from 20 to 80 %. An internal energy is the energy the supplies give in the half period after an edge, less leakage, less the load's CV² on a rising output. Input capacitance is the input's charge over its swing. Leakage comes from a DC operating point for each input state, from each supply, and counts the current that the input's driver gives, which is drawn from the input's own supply.
 
+A flip-flop's table points are simulated with every bit switching the same way, which is the slowest side state, and the reset arcs with the clock low for Q and high for Q_N, for the same reason. The points at a slew of 0.08 ns and a load of 4 fF are interpolated, not simulated (at most 3.5 % from a full table where it was compared). Setup, hold, recovery and removal are one-dimensional tables over clock slew, and the constrained pin is driven at the clock's slew, as signoff drives it when it simulates a constraint again. Each is searched for the earliest passing time, within 4 ps of a failing one, with every bit of a cell searched in the same transient, each bit with its own data edge. A bit passes when, at the settle time after the last edge, each output is within 10 % of its swing of the level it should hold and no output that should hold has moved half its swing. Minimum pulse widths are searched the same way.
+
 A run that fails, a measure that finds no crossing and a missing netlist stop the characteriser with the cell and corner named, and no result is written.
 
 To check that OpenSTA and Yosys read a Liberty file with no warning:
