@@ -4,7 +4,7 @@ ivlsreg is a cell kit for IHP SG13G2 with which 1.2 V control logic drives 3.3 V
 
 | cell | function | area (um2) | nearest kit area (um2) | status |
 |---|---|---|---|---|
-| ivls_lh_1 | X = A, VDD to VDDH | 54.43 | 65.3 (sg13g2_LevelUp) | layout, schematic, LEF, measure set; Liberty and Verilog to come |
+| ivls_lh_1 | X = A, VDD to VDDH | 54.43 | 65.3 (sg13g2_LevelUp) | layout, schematic, LEF, Liberty, Verilog, measure set |
 | ivdfrbp2_1 | two D flip-flops with reset, Q and Q_N | 94.35 | 105.24 (two sg13g2_dfrbp_1) | as above |
 | ivlsdfrbp_1 | D flip-flop with reset, Q on VDDH | 83.46 | 117.92 (sg13g2_dfrbp_1 and sg13g2_LevelUp) | as above |
 
@@ -34,11 +34,12 @@ The machine needs Magic 8.3.613 or newer, ngspice 45, KLayout with its Python mo
 
 ## Use
 
-    make          # layout of every cell: build/mag, build/gds, build/lef
+    make -j2      # layout, extraction, characterisation, Liberty and Verilog of every cell, in build/
     make test     # the project's own tests, then signoff run signoff/ivlsreg.toml
     make lef      # copies build/lef into the committed lef/
+    make lib      # copies build/lib and build/verilog into the committed lib/ and verilog/
 
-The Makefile exports `PDK=ihp-sg13g2`, which the project's .spiceinit needs. A cell whose layout script fails leaves no view in build/, and make stops with the script's message.
+The Makefile exports `PDK=ihp-sg13g2`, which the project's .spiceinit needs. A cell whose layout script fails leaves no view in build/, and make stops with the script's message. Characterisation runs one job for each cell and corner, so `-j2` gives two workers; it takes about six minutes on two cores. char/README.md says how to check that OpenSTA and Yosys read the Liberty with no warning.
 
 ## Sign-off
 
@@ -55,6 +56,9 @@ The Makefile exports `PDK=ihp-sg13g2`, which the project's .spiceinit needs. A c
 | signoff/ | ivlsreg.toml, ivlsreg.limits.toml, pending |
 | tests/ | tcltest suites (`tclsh tests/all.tcl`), cases/, fixtures/, faults/ |
 | doc/ | template.rst, cells.rst, design_review.rst, ci_time.rst |
+| lib/, verilog/ | Liberty at three corners and Verilog models, written by char/ and tools/verilog.tcl, committed |
+| char/ | the Tcl characteriser (char/README.md) |
+| tools/ | the Liberty reader and the Liberty-to-Verilog generator |
 | .ci/ | install and run |
 
-lib/, verilog/, char/, tools/ and block/ are kept for the views and the block that are still on signoff/pending.
+block/ is kept for the shadow register, which is still on signoff/pending.
