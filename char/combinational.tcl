@@ -173,8 +173,12 @@ proc combinational::characterise {cell corner netlist folder} {
             set before_fall [settled $rows [expr {$lead + $half}] $supplies]
             set leakage [expr {([tcl::mathop::+ {*}$before_rise] + [tcl::mathop::+ {*}$before_fall]) / 2}]
             set load_farad [expr {$load * 1e-12}]
-            set rise [edge $rows rise $lead $low $high $load_farad $supplies $leakage]
-            set fall [edge $rows fall [expr {$lead + $half}] $low $high $load_farad $supplies $leakage]
+            if {[catch {
+                set rise [edge $rows rise $lead $low $high $load_farad $supplies $leakage]
+                set fall [edge $rows fall [expr {$lead + $half}] $low $high $load_farad $supplies $leakage]
+            } message]} {
+                error "$input to $output at slew $slew ns, load $load pF: $message"
+            }
             foreach {key edge_data} [list rise $rise fall $fall] {
                 dict lappend tables cell_$key [expr {[dict get $edge_data delay] * 1e9}]
                 dict lappend tables ${key}_transition [expr {[dict get $edge_data transition] * 1e9}]

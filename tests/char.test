@@ -170,7 +170,7 @@ test no-output-edge {an output that never switches fails the measure, and nothin
     close $channel
 } -body {
     characterise $folder/stuck.spice
-} -match glob -result {1 0 {char: ivls_lh_1 at typ: no rise crossing*}}
+} -match glob -result {1 0 {char: ivls_lh_1 at typ: A to X at slew 0.02 ns, load 0.001 pF: no rise crossing*}}
 
 # the Liberty writer
 proc small_result {rise fall leakage} {
