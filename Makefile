@@ -16,9 +16,9 @@ LIBRARY_fast := ivlsreg_fast_1p32V_3p60V_m40C
 CHAR_SOURCES := $(wildcard char/*.tcl) .spiceinit
 
 .DELETE_ON_ERROR:
-.PHONY: all layout extract characterise verilog lef lib test tests signoff clean
+.PHONY: all layout extract characterise verilog lef lib block test tests signoff clean
 
-all: layout characterise verilog
+all: layout characterise verilog block
 
 layout: $(foreach cell,$(CELLS),$(BUILD)/gds/$(cell).gds)
 
@@ -78,6 +78,39 @@ lib: characterise verilog
 	cp $(foreach corner,$(CORNERS),$(BUILD)/lib/$(LIBRARY_$(corner)).lib) lib/
 	cp $(foreach cell,$(CELLS),$(BUILD)/verilog/$(cell).v) verilog/
 
+# shadow register, placed and routed by OpenROAD on two threads
+BLOCK := $(BUILD)/block
+PLATFORM := $(FLOW_HOME)/platforms/ihp-sg13g2
+OPENROAD := openroad -threads 2 -no_init -exit
+PYTHON_EXE ?= python3
+BLOCK_INPUTS := block/setup.tcl block/shadow_register.v $(foreach cell,$(CELLS),lef/$(cell).lef) lib/$(LIBRARY_typ).lib
+
+block: $(BLOCK)/shadow_register.gds
+
+$(PLATFORM)/lef/sg13g2_tech.lef:
+	@echo "make: no $@; FLOW_HOME must hold the ORFS platforms" >&2
+	@exit 1
+$(BLOCK)/1_floorplan.odb: | $(PLATFORM)/lef/sg13g2_tech.lef
+
+define block_stage
+$(BLOCK)/$(1).odb: block/$(2).tcl $(3) $(BLOCK_INPUTS)
+	@mkdir -p $(BLOCK)
+	@$$(call timed,block $(2),$(OPENROAD) block/$(2).tcl >$(BLOCK)/$(1).log 2>&1 || { grep -h 'ERROR' $(BLOCK)/$(1).log >&2 || tail -n 5 $(BLOCK)/$(1).log >&2; false; })
+endef
+$(eval $(call block_stage,1_floorplan,floorplan,))
+$(eval $(call block_stage,2_power,power,$(BLOCK)/1_floorplan.odb))
+$(eval $(call block_stage,3_place,place,$(BLOCK)/2_power.odb))
+$(eval $(call block_stage,4_route,route,$(BLOCK)/3_place.odb))
+
+$(BLOCK)/shadow_register.odb $(BLOCK)/shadow_register.def $(BLOCK)/shadow_register.v $(BLOCK)/shadow_register.spef &: block/outputs.tcl $(BLOCK)/4_route.odb $(BLOCK_INPUTS)
+	@$(call timed,block outputs,$(OPENROAD) block/outputs.tcl >$(BLOCK)/5_outputs.log 2>&1 || { tail -n 5 $(BLOCK)/5_outputs.log >&2; false; })
+
+$(BLOCK)/shadow_register.gds: block/gds.py $(BLOCK)/shadow_register.def $(foreach cell,$(CELLS),$(BUILD)/gds/$(cell).gds)
+	@$(call timed,block gds,$(PYTHON_EXE) block/gds.py --def $(BLOCK)/shadow_register.def --top shadow_register \
+		--map $(PLATFORM)/sg13g2.map --lef $(PLATFORM)/lef/sg13g2_tech.lef $(PLATFORM)/lef/sg13g2_stdcell.lef $(foreach cell,$(CELLS),lef/$(cell).lef) \
+		--gds $(PDK_ROOT)/$(PDK)/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds $(foreach cell,$(CELLS),$(BUILD)/gds/$(cell).gds) \
+		--out $@ >$(BLOCK)/6_gds.log 2>&1 || { tail -n 5 $(BLOCK)/6_gds.log >&2; false; })
+
 test: tests signoff
 
 # each prints its wall time, which doc/ci_time.rst keeps
@@ -86,7 +119,7 @@ timed = start=$$(date +%s); $(2); status=$$?; echo "make: $(1) took $$(( $$(date
 tests: layout
 	@$(call timed,tests,tclsh tests/all.tcl)
 
-signoff: layout
+signoff: layout block
 	@$(call timed,signoff,signoff run signoff/ivlsreg.toml)
 
 clean:
