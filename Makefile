@@ -116,7 +116,7 @@ test: tests signoff
 # each prints its wall time, which doc/ci_time.rst keeps
 timed = start=$$(date +%s); $(2); status=$$?; echo "make: $(1) took $$(( $$(date +%s) - start )) s"; exit $$status
 
-tests: layout
+tests: layout extract block
 	@$(call timed,tests,tclsh tests/all.tcl)
 
 signoff: layout block

@@ -7,14 +7,6 @@ foreach lef [lsort [glob lef/*.lef]] {
 }
 read_libraries
 
-# clock pin access
-# ivdfrbp2_1's CLK column is 0.16 wide and 0.18 from a VSS drop, so the router
-# finds no Via1 on it, on a track or centred. The database pin gets the strip on
-# its left that a Via1 enclosure may take, and LVS shows a via that misses the
-# drawn pin.
-set clock_pin [lindex [[[[ord::get_db] findMaster ivdfrbp2_1] findMTerm CLK] getMPins] 0]
-odb::dbBox_create $clock_pin [[ord::get_db_tech] findLayer Metal1] 12190 550 12480 850
-
 read_verilog block/$design.v
 link_design $design
 

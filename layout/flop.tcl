@@ -9,8 +9,10 @@ namespace eval flop {
     variable bottom_track 0.69
     variable top_track 3.09
 
-    # Metal1 of a pin reaches down to here, below every Metal2 of the cell
+    # Metal1 of an input pin reaches down to here, below every Metal2 of the
+    # cell, and is wide enough for a router's Via1 landing across it
     variable pin_bottom 0.55
+    variable pin_half 0.13
 
     variable output_n_width 0.74
     variable output_p_width 1.12
@@ -43,6 +45,7 @@ proc flop::bit {prefix index reverse outputs} {
     variable bottom_track
     variable top_track
     variable pin_bottom
+    variable pin_half
     variable output_n_width
     variable output_p_width
     set p $prefix
@@ -114,7 +117,7 @@ proc flop::bit {prefix index reverse outputs} {
 
     # D pin, down below the Metal2 of the cell
     logic::pad ${p}d both $reset $d
-    logic::vertical ${p}d $d $pin_bottom $reset
+    logic::vertical ${p}d $d $pin_bottom $reset $pin_half
 
     # x: the input gate's two PMOS drains over the top lane
     logic::vertical ${p}b0 $x $top 3.00
@@ -182,6 +185,7 @@ proc flop::clock {prefix} {
     variable clock_bar
     variable clock_high
     variable pin_bottom
+    variable pin_half
     variable clock_n_width
     variable clock_p_width
     set p $prefix
@@ -192,7 +196,7 @@ proc flop::clock {prefix} {
         [list gate ${p}cinv cn cn $clock_n_width $clock_p_width] \
         [list node ${p}c2 cp cp]] 0
     logic::pad ${p}clk both $clock_low CLK
-    logic::vertical ${p}clk CLK $pin_bottom $clock_low
+    logic::vertical ${p}clk CLK $pin_bottom $clock_low $pin_half
     logic::vertical ${p}c0 cn 0.70 3.00
     logic::via ${p}c0 $clock_bar cn
     logic::pad ${p}cinv both $clock_bar cn via alone

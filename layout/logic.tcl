@@ -97,10 +97,10 @@ proc logic::pad {gate row y net args} {
     lappend pads [list $gate $row $y $net [expr {"via" in $args}] [expr {"alone" in $args}]]
 }
 
-# Metal1 at a node or gate, from y0 to y1
-proc logic::vertical {reference net y0 y1} {
+# Metal1 at a node or gate, from y0 to y1, half wide either side of it
+proc logic::vertical {reference net y0 y1 {half 0.08}} {
     variable verticals
-    lappend verticals [list $reference $net $y0 $y1]
+    lappend verticals [list $reference $net $y0 $y1 $half]
 }
 
 # horizontal Metal1 or Metal2 from one item to another
@@ -274,9 +274,9 @@ proc logic::shapes {object} {
         }
     }
     foreach vertical $verticals {
-        lassign $vertical reference net y0 y1
+        lassign $vertical reference net y0 y1 half
         if {[reference_object $reference] eq $object} {
-            lappend result [list m1 $net -0.08 0.08 $y0 $y1]
+            lappend result [list m1 $net -$half $half $y0 $y1]
         }
     }
     foreach via $vias {
@@ -381,8 +381,9 @@ proc logic::distance {shapes_a shapes_b} {
     return $least
 }
 
-# places every object as far left as the rules allow; objects named in grid
-# move right until a pin on them crosses a line of the pin grid
+# places every object as far left as the rules allow; grid maps objects to
+# the half width of a pin on them, and each moves right until its pin
+# crosses a line of the pin grid
 proc logic::place {x0 {grid {}}} {
     variable position
     variable extents
@@ -409,8 +410,8 @@ proc logic::place {x0 {grid {}}} {
             lassign $previous other other_x other_shapes
             set x [expr {max($x, $other_x + [distance $other_shapes $shapes])}]
         }
-        if {$object in $grid} {
-            set x [on_grid $x]
+        if {[dict exists $grid $object]} {
+            set x [on_grid $x [dict get $grid $object]]
         }
         set position($object) $x
         lappend placed [list $object $x $shapes]
@@ -433,11 +434,10 @@ proc logic::place {x0 {grid {}}} {
     return [list $left $right]
 }
 
-# a pin's Metal1 is 0.16 wide, so its centre may lie 0.08 either side of a line
-proc logic::on_grid {x} {
+proc logic::on_grid {x {half 0.08}} {
     set pitch $template::pin_pitch
-    set line [expr {ceil(($x - 0.08) / $pitch - 1e-9) * $pitch}]
-    return [expr {max($x, $line - 0.08)}]
+    set line [expr {ceil(($x - $half) / $pitch - 1e-9) * $pitch}]
+    return [expr {max($x, $line - $half)}]
 }
 
 proc logic::x {reference} {

@@ -13,9 +13,14 @@ close [file tempfile folder /tmp/ivlsreg_block]
 file delete $folder
 file mkdir $folder
 
-# the routed netlist and its SPEF drop in here
-set netlist block/shadow_register.v
-set spef ""
+# the routed block, from make block
+set netlist build/block/shadow_register.v
+set spef build/block/shadow_register.spef
+foreach file [list $netlist $spef] {
+    if {![file readable $file]} {
+        error "no $file; run make block first"
+    }
+}
 
 set kit_lib [file join $env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell lib]
 set kit_typ tests/cases/block_kit_typ.lib
@@ -262,14 +267,19 @@ foreach corner {typ slow fast} {
     } -result [list 0 [list [format %.3f $clk_to_strobe] [format %.3f $strobe_to_clk]] {1 1}]
 }
 
-test limits-clk-to-strobe-past {strobe 10 ps nearer the clk edge than t_clk_strobe fails at slow} -body {
-    set result [block_timing slow CLK_TO_STROBE [expr {$clk_to_strobe - 0.01}]]
+# just past the least time the script prints, since a limit is rounded up from it
+proc least {corner name} {
+    lindex [limit_row [lindex [block_timing $corner] 1] $name] 2
+}
+
+test limits-clk-to-strobe-past {strobe 1 ps nearer the clk edge than the least time fails at slow} -body {
+    set result [block_timing slow CLK_TO_STROBE [expr {[least slow clk_to_strobe] - 0.001}]]
     list [lindex $result 0] [expr {[lindex [limit_row [lindex $result 1] clk_to_strobe] 1] < 0}] \
         [lindex [split [lindex $result 1] \n] end]
 } -result {1 1 {sta: clk_to_strobe violated at slow}}
 
-test limits-strobe-to-clk-past {a clk edge 10 ps nearer strobe than t_strobe_clk fails at fast} -body {
-    set result [block_timing fast STROBE_TO_CLK [expr {$strobe_to_clk - 0.01}]]
+test limits-strobe-to-clk-past {a clk edge 1 ps nearer strobe than the least time fails at fast} -body {
+    set result [block_timing fast STROBE_TO_CLK [expr {[least fast strobe_to_clk] - 0.001}]]
     list [lindex $result 0] [expr {[lindex [limit_row [lindex $result 1] strobe_to_clk] 1] < 0}] \
         [lindex [split [lindex $result 1] \n] end]
 } -result {1 1 {sta: strobe_to_clk violated at fast}}

@@ -144,6 +144,10 @@ test grid-next {a pin at 0.57 moves to the next line} -body {
     format %.3f [logic::on_grid 0.57]
 } -result 0.880
 
+test grid-wide {a 0.26 wide pin at 0.34 moves to 0.35, where it reaches the 0.48 line} -body {
+    format %.3f [logic::on_grid 0.34 0.13]
+} -result 0.350
+
 # garbled input
 test pad-option {an unknown pad option is refused} -body {
     logic::begin

@@ -44,22 +44,22 @@ module ivdfrbp2_1 (D0, D1, CLK, RESET_B, Q0, Q1, Q_N0, Q_N1);
 
     specify
         // each delay and limit at the middle index of every table axis
-        (posedge CLK => (Q0 : D0)) = (0.490173, 0.515904);
+        (posedge CLK => (Q0 : D0)) = (0.489896, 0.513938);
         (negedge RESET_B => (Q0 : 1'b0)) = (0.21003);
-        (posedge CLK => (Q1 : D1)) = (0.48811, 0.514884);
-        (negedge RESET_B => (Q1 : 1'b0)) = (0.210021);
-        (posedge CLK => (Q_N0 : D0)) = (0.423287, 0.379378);
-        (negedge RESET_B => (Q_N0 : 1'b1)) = (0.334172);
-        (posedge CLK => (Q_N1 : D1)) = (0.423772, 0.379378);
-        (negedge RESET_B => (Q_N1 : 1'b1)) = (0.334559);
-        $width(posedge CLK, 0.252985, 0, notifier);
-        $width(negedge CLK, 0.250455, 0, notifier);
-        $width(negedge RESET_B, 0.1695, 0, notifier);
-        $setuphold(posedge CLK, posedge D0, 0.124795, -0.096874, notifier_IQ0);
-        $setuphold(posedge CLK, negedge D0, 0.00277512, 0.0231797, notifier_IQ0);
-        $setuphold(posedge CLK, posedge D1, 0.124647, -0.096357, notifier_IQ1);
-        $setuphold(posedge CLK, negedge D1, 0.000330822, 0.0253697, notifier_IQ1);
-        $recrem(posedge RESET_B, posedge CLK, 0.130795, -0.12811, notifier);
+        (posedge CLK => (Q1 : D1)) = (0.491786, 0.514886);
+        (negedge RESET_B => (Q1 : 1'b0)) = (0.210233);
+        (posedge CLK => (Q_N0 : D0)) = (0.421325, 0.3791);
+        (negedge RESET_B => (Q_N0 : 1'b1)) = (0.334164);
+        (posedge CLK => (Q_N1 : D1)) = (0.421925, 0.380628);
+        (negedge RESET_B => (Q_N1 : 1'b1)) = (0.334764);
+        $width(posedge CLK, 0.252328, 0, notifier);
+        $width(negedge CLK, 0.247281, 0, notifier);
+        $width(negedge RESET_B, 0.171583, 0, notifier);
+        $setuphold(posedge CLK, posedge D0, 0.124277, -0.0968379, notifier_IQ0);
+        $setuphold(posedge CLK, negedge D0, 0.00298349, 0.0227125, notifier_IQ0);
+        $setuphold(posedge CLK, posedge D1, 0.124592, -0.0972199, notifier_IQ1);
+        $setuphold(posedge CLK, negedge D1, 0.00284671, 0.0232531, notifier_IQ1);
+        $recrem(posedge RESET_B, posedge CLK, 0.129774, -0.125962, notifier);
     endspecify
 endmodule
 `endcelldefine

@@ -26,14 +26,14 @@ module ivlsdfrbp_1 (D, CLK, RESET_B, Q);
 
     specify
         // each delay and limit at the middle index of every table axis
-        (posedge CLK => (Q : D)) = (0.868875, 1.48721);
-        (negedge RESET_B => (Q : 1'b0)) = (1.21238);
-        $width(posedge CLK, 0.277877, 0, notifier);
-        $width(negedge CLK, 0.181088, 0, notifier);
-        $width(negedge RESET_B, 0.212173, 0, notifier);
-        $setuphold(posedge CLK, posedge D, 0.153051, -0.114707, notifier);
-        $setuphold(posedge CLK, negedge D, 0.0741916, -0.0358473, notifier);
-        $recrem(posedge RESET_B, posedge CLK, 0.15775, -0.154628, notifier);
+        (posedge CLK => (Q : D)) = (0.868775, 1.4871);
+        (negedge RESET_B => (Q : 1'b0)) = (1.21236);
+        $width(posedge CLK, 0.277867, 0, notifier);
+        $width(negedge CLK, 0.181082, 0, notifier);
+        $width(negedge RESET_B, 0.212271, 0, notifier);
+        $setuphold(posedge CLK, posedge D, 0.153038, -0.114695, notifier);
+        $setuphold(posedge CLK, negedge D, 0.0764198, -0.0340767, notifier);
+        $recrem(posedge RESET_B, posedge CLK, 0.157712, -0.155605, notifier);
     endspecify
 endmodule
 `endcelldefine

@@ -15,14 +15,15 @@ logic::begin
 flop::clock c.
 logic::node rst "" ""
 flop::bit f. "" 0 0
-logic::vertical rst RESET_B $flop::pin_bottom $flop::reset
+logic::vertical rst RESET_B $flop::pin_bottom $flop::reset $flop::pin_half
 logic::via rst $flop::reset RESET_B
 logic::wire m2 RESET_B $flop::reset rst f.r3
 logic::wire m2 cp $flop::clock_low c.c2 f.tgs
 logic::wire m2 cn $flop::clock_bar c.c0 f.fbs
 logic::wire m2 cp $flop::clock_high c.c2 f.fbs
 logic::wire m2 f.s $flop::clock_low f.b8 f.snand
-lassign [logic::place 0.27 {c.clk rst f.d}] left right
+set half $flop::pin_half
+lassign [logic::place 0.27 [dict create c.clk $half rst $half f.d $half]] left right
 
 # the lv NWell ends 0.31 past the last thin-oxide diffusion, and the hv stage starts there
 set x0 [expr {$right + 0.31}]
@@ -53,6 +54,6 @@ upshift::stage $x0 $sizes
 
 foreach {item pin top} [list f.d D $flop::reset c.clk CLK $flop::clock_low rst RESET_B $flop::reset] {
     set x [logic::x $item]
-    template::pin $pin metal1 [expr {$x - 0.08}] $flop::pin_bottom [expr {$x + 0.08}] $top input signal
+    template::pin $pin metal1 [expr {$x - $flop::pin_half}] $flop::pin_bottom [expr {$x + $flop::pin_half}] $top input signal
 }
 template::finish

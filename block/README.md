@@ -27,32 +27,30 @@ Both registers load on rising edges, so strobe must keep clear of a writing clk 
 
 | limit | value (ns) | the shadow register loads |
 |---|---|---|
-| t_clk_strobe, least time from a writing clk edge to strobe | 0.94 | the new word |
+| t_clk_strobe, least time from a writing clk edge to strobe | 1.01 | the new word |
 | t_strobe_clk, least time from strobe to the next writing clk edge | -0.16 | the old word |
 
-t_strobe_clk is negative because the staging register's CLK to Q is longer than the shadow register's hold time. A writing clk edge may therefore come up to 0.16 ns before strobe and the old word is still loaded. Put the other way, strobe must not rise between 0.16 ns and 0.94 ns after a writing clk edge.
+t_strobe_clk is negative because the staging register's CLK to Q is longer than the shadow register's hold time. A writing clk edge may therefore come up to 0.16 ns before strobe and the old word is still loaded. Put the other way, strobe must not rise between 0.16 ns and 1.01 ns after a writing clk edge.
 
-Each limit is the least time at which the shadow flop's setup or hold check is met with a margin of 0.10 ns, rounded up to 10 ps. The margin stands for the skew between the drivers of clk and strobe outside the block and for on-chip variation, neither of which the analysis sees. clk and strobe are taken as driven by sg13g2_buf_2, whose delay is part of each arrival.
+Each limit is the least time at which the shadow flop's setup or hold check is met with a margin of 0.10 ns, rounded up to 10 ps. The margin stands for the skew between the drivers of clk and strobe outside the block and for on-chip variation, neither of which the analysis sees. clk and strobe are taken as driven by sg13g2_buf_2, whose delay is part of each arrival. The terms below are those of the worst path of the routed block (build/block/shadow_register.v with its SPEF, from `make block`).
 
 | term (ns) | t_clk_strobe at slow | t_strobe_clk at fast |
 |---|---|---|
-| clk arrival at the staging flop | 0.052 | 0.023 |
-| CLK to Q of the staging flop | 0.669 (Q rising) | 0.280 (Q falling) |
-| wire from staging Q to shadow D | 0 | 0 |
-| strobe arrival at the shadow flop | 0.059 | 0.026 |
-| setup or hold of the shadow flop | 0.175 (setup) | 0.016 (hold) |
+| clk arrival at the staging flop | 0.087 | 0.039 |
+| CLK to Q of the staging flop | 0.729 (Q rising) | 0.292 (Q falling) |
+| wire from staging Q to shadow D | 0.001 | 0.001 |
+| strobe arrival at the shadow flop | 0.094 | 0.041 |
+| setup or hold of the shadow flop | 0.178 (setup) | 0.016 (hold) |
 | margin | 0.10 | 0.10 |
-| least time | 0.937 | -0.161 |
+| least time | 1.001 | -0.174 |
 
-t_clk_strobe is the clk arrival plus CLK to Q plus the wire, less the strobe arrival, plus setup and the margin. t_strobe_clk is the strobe arrival plus hold and the margin, less the clk arrival, CLK to Q and the wire. t_clk_strobe is set by the slow corner, where CLK to Q is longest, and t_strobe_clk by the fast corner, where it is shortest. Derived at the slow corner alone, t_strobe_clk would be -0.57 ns, which the fast corner misses by 0.41 ns.
-
-The terms above come from block/shadow_register.v without parasitics, so the wire is zero. Both limits must be derived again from the routed netlist and SPEF, for which block/sta.tcl prints the least time at each corner. The limits are kept for the scripts in block/strobe_limits.tcl.
+t_clk_strobe is the clk arrival plus CLK to Q plus the wire, less the strobe arrival, plus setup and the margin. t_strobe_clk is the strobe arrival plus hold and the margin, less the clk arrival, CLK to Q and the wire. t_clk_strobe is set by the slow corner, where CLK to Q is longest, and t_strobe_clk by the fast corner, where it is shortest. Derived at the slow corner alone, t_strobe_clk would be -0.61 ns, which the fast corner misses by 0.44 ns. The limits are kept for the scripts in block/strobe_limits.tcl.
 
 | corner | t_clk_strobe slack (ns) | t_strobe_clk slack (ns) |
 |---|---|---|
-| typ | 0.334 | 0.153 |
-| slow | 0.003 | 0.417 |
-| fast | 0.516 | 0.001 |
+| typ | 0.363 | 0.177 |
+| slow | 0.009 | 0.452 |
+| fast | 0.561 | 0.014 |
 
 ## Static timing
 
@@ -138,7 +136,7 @@ The VDDH stripes overlap the full-width Metal3 VDDH pins of the ivlsreg cells an
 
 Global placement aims at a density of 0.70, and detailed placement is followed by mirroring and fill with sg13g2_fill_2 and sg13g2_fill_1. The fill keeps the wells and ties of every row whole for the DRC deck. Decap cells are not used, since the platform notes that they can break M1.b. No clock tree is built, because clk drives only the eight staging flop pairs and strobe the eight shadow pairs and the valid flop, each straight from its port. Signals are routed on Metal2 to Metal5 by the global and the detailed router, which must end with no violation.
 
-Two steps are unusual. The CLK pin of ivdfrbp2_1 is 0.16 wide and 0.18 from a VSS drop, so the router finds no Via1 on it, and floorplan.tcl widens the pin in the database (not in the GDS) by the strip on its left that a Via1 enclosure may use. The LVS of signoff's routed check confirms that every such via lands on the drawn pin. outputs.tcl writes the database, DEF and netlist before extraction, because extraction reorders the wires and drops the router's minimum-area patches from the database in memory, which leaves Metal2 and Metal3 pads that fail M2.d and M3.d.
+One step is unusual. outputs.tcl writes the database, DEF and netlist before extraction, because extraction reorders the wires and drops the router's minimum-area patches from the database in memory, which leaves Metal2 and Metal3 pads that fail M2.d and M3.d.
 
 ### GDS
 
