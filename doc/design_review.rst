@@ -29,7 +29,7 @@ Serious findings
    * - S4
      - en_h bits through ivls_lh_1, ivls_lh_2 or ivlsdfrbp_1 ignore oe_h and come up at random when VDDH rises before VDD.
      - Every en_h bit goes through ivls_lh_en_1; the other VDDH cells drive only the ungated status outputs.
-     - Not run yet: plan:block:gate_simulation and plan:bench:power_up.
+     - Not yet: the first block routes its en_h bits through ivls_lh_1, which ignores oe_h (plan:block:oe_h_gating), and the power-up bench is not written (plan:bench:power_up). The block's Icarus run (tests/block.test) checks the registers, not power-up.
    * - S5
      - Square-law fits put the hv NMOS threshold anywhere from 0.40 to 0.54 V, so VDDL_min moves from 0.63 to 0.77 V.
      - VDDL_min comes from the constant-current threshold; the fit serves only the estimator, with its window stated.
@@ -123,8 +123,8 @@ Each case was read against the plan and, where one serves, the shortest run that
      - not built yet
    * - 3
      - The port table gives no timing between strobe and clk, so a strobe a few hundred picoseconds after a writing clk edge can load a word that is neither the old nor the new one.
-     - The rule is in plan:block:timing: the port table states the least time from a writing clk edge to strobe and from strobe to the next, OpenSTA constrains both at every corner, and a bench simulates those limits.
-     - not built yet
+     - block/README.md states the least time from a writing clk edge to strobe (1.01 ns) and from strobe to the next writing clk edge (-0.16 ns), block/sta.tcl constrains both at every corner on the routed block, and block/shadow_register_tb.v simulates both limits in Icarus.
+     - closed by tests/block.test (limits met at each corner and violated 1 ps past the least time, the Icarus run at both limits), passing in the CI run of commit 91b5a71
    * - 4
      - The yield and margin rows ran only at ss.
      - The corner sf_cold (sf models, -40 C, 0.95 V, VDDH 3.6 V) was added, and switching_yield, contention_margin, contention_margin_sigma and vddl_min run at slow and sf_cold. On ivls_lh_1's schematic (benches/ivls_lh_1_switch.sp with the models and VDD changed by hand, 10 mV steps) the lowest VDD that switches both ways within 10 ns is 0.87 V at ss and 0.84 V at sf, so for this sizing sf is the easier corner, not the harder one: the kit's hv NMOS is stronger at sf, and the 2 um latch PMOS moves little.
@@ -175,8 +175,8 @@ Review of the first block and the characterisation plan
      - The characterisation time table in ci_time.rst (the .ci/run of commit ded1288), with the count of transients for each cell and corner and the extrapolation to nine cells.
    * - R3
      - A limit between strobe and clk derived at typ is 0.12 ns short at slow, and an Icarus test that accepts either word passes a limit of 0 ns.
-     - Limits derived at slow and constrained by OpenSTA at every corner, and Icarus asked for the new word at one limit and the old word at the other.
-     - Not run yet: the block is not built (plan:block:timing, plan:block:gate_simulation).
+     - Limits derived from the routed block at the corner that sets each, constrained by OpenSTA at every corner, and Icarus asked for the new word at one limit and the old word at the other. See F3 for the corner.
+     - tests/block.test: the limit tests at typ, slow and fast, the tests 1 ps past each least time, and the Icarus run of the routed netlist with its typ SDF, passing in the CI run of commit 91b5a71.
    * - R4
      - ivdfrbp2_1's Q_N rises on reset, so an arc list without RESET_B to Q_N leaves signoff's liberty check reporting it missing.
      - RESET_B to Q and to Q_N are both characterised.
@@ -186,8 +186,8 @@ Review of the first block and the characterisation plan
      - ``vdd = 0.95`` in the ``at`` of contention_margin and contention_margin_sigma, as switching_yield has. The locked specification carries it, and signoff/ivlsreg.limits.toml was copied from it (commit dc39d70).
      - signoff lock passes on the copy. The margin bench that reads it is not written yet (ivlsreg:spec:contention_margin).
 
-Found while drawing the flip-flops
-----------------------------------
+Found while drawing the flip-flops and routing the block
+--------------------------------------------------------
 
 .. list-table::
    :header-rows: 1
@@ -205,3 +205,11 @@ Found while drawing the flip-flops
      - The hv stage's ThickGateOx must keep 0.27 from thin-oxide Activ (TGO.b) and its NMOS band 0.34 (TGO.d), but the template does not know where an lv section's Activ lies, so only the rule that lv Activ ends 0.31 left of the lv NWell's edge holds them. A band placed at that edge plus 0.31 would clear TGO.d by 0.01 um.
      - layout/upshift.tcl starts the band at least 1.28 um right of the lv NWell's edge. The template has no check of its own for it.
      - signoff drc and abutment on ivlsdfrbp_1, passing in the CI run of commit e15afe0. No template test holds the rule.
+   * - F3
+     - The plan derives both strobe limits at the slow corner, where the path is longest. That holds for the least time from a writing clk edge to strobe, a setup check, but the least time from strobe to the next writing clk edge is a hold check, which is tightest where CLK to Q is shortest. Derived at slow it is -0.61 ns on the routed block, which the fast corner misses by 0.44 ns.
+     - t_clk_strobe is derived at slow and t_strobe_clk at fast, each from the routed block's worst path with a 0.10 ns margin (block/README.md).
+     - tests/block.test, whose limit tests run at all three corners, passing in the CI run of commit 91b5a71.
+   * - F4
+     - The first routing of the block found no Via1 landing on ivdfrbp2_1's CLK pin: its Metal1 was 0.16 wide, narrower than a Via1 with its enclosure (0.21), and 0.18 from a VSS drop, so the router could not widen it.
+     - Every input pin of the flip-flops is 0.26 wide from y = 0.55 up (layout/flop.tcl), placed so that it crosses a line of the 0.48 grid.
+     - The routed block (make block) with no change to the cells' pins in the database, signoff routed passing in the CI run of commit 91b5a71.
