@@ -4,9 +4,10 @@ namespace eval sequential {
     variable quick 0.05e-9
     variable lead 1e-9
 
-    # Every delay and slew stayed within 0.5 % of a run at a tenth of this
-    # maximum step, since the truncation tolerance sets the step wherever
-    # anything moves.
+    # maximum step: the truncation tolerance sets the step wherever anything
+    # moves, and sequential-time-step in tests/sequential.test holds every
+    # CLK and RESET_B delay and transition within 1 % of a run at a tenth of
+    # it, at the smallest and largest slew and load at the slow corner
     variable step 10e-12
     variable max_step 3e-9
 

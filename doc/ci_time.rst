@@ -3,6 +3,46 @@ CI time
 
 CI must end within 60 minutes on a 2-core machine. The plan's budget is 3 minutes for installation, 4 for layout and extraction, 20 for characterisation, 5 for block place and route, 3 for the project's own tests and 25 for signoff. .ci/run prints the wall time of each stage, and the Makefile prints those of the own tests and of signoff inside ``make test``.
 
+Run of commit db2e850
+---------------------
+
+.ci/run on a fresh clone of commit db2e850, with an empty HOME, pinned to two cores (``taskset -c 0,1``) of an 8-core machine, on 2026-12-20, with the three central cells characterised and the first shadow register placed and routed. It ended green, with SIGNOFF OPEN.
+
+.. list-table::
+   :header-rows: 1
+
+   * - stage
+     - wall time (s)
+     - budget (s)
+   * - .ci/install (nothing was missing, so apt did not run)
+     - 0
+     - 180
+   * - layout and extraction (``make layout extract``, three cells)
+     - 5
+     - 240
+   * - characterisation (``make -j2 characterise verilog``, three cells at three corners)
+     - 348
+     - 1200
+   * - block place and route (``make block``; routing took 74 s of it)
+     - 76
+     - 300
+   * - ``make -j2`` (nothing left to build)
+     - 0
+     -
+   * - own tests (``tclsh tests/all.tcl``, 246 tests)
+     - 55
+     - 180
+   * - signoff (``signoff run signoff/ivlsreg.toml``)
+     - 567
+     - 1500
+   * - whole run
+     - 1051
+     - 3600
+
+Of signoff's checks, arcs took 393 s, logic 320 s, spec 248 s, faults 173 s, abutment 80 s and routed 57 s, side by side on the two cores. The own tests include tests/block.test, which times the routed block at three corners and runs it in Icarus. The characterisation jobs took 5 to 7 s for ivls_lh_1, 104, 117 and 134 s for ivdfrbp2_1 and 93, 103 and 125 s for ivlsdfrbp_1 at typ, slow and fast, 694 CPU-seconds in all; by the count and ratios of the run of commit ded1288 below, the nine cells come to about 1,885 CPU-seconds, 15.7 minutes on 2 cores, against the budget of 20.
+
+Signoff's arcs, logic, spec and faults checks grow with the cells. If signoff's whole time grew as the characterisation count does, 2.7 times from three cells to nine, it would take about 1,530 s against its budget of 1,500 s. That is an estimate, not a run: signoff's time must be measured again as each cell is added, and a cut by count planned before the multi-bit flops come in.
+
 Run of commit ded1288
 ---------------------
 

@@ -124,7 +124,7 @@ Each case was read against the plan and, where one serves, the shortest run that
    * - 3
      - The port table gives no timing between strobe and clk, so a strobe a few hundred picoseconds after a writing clk edge can load a word that is neither the old nor the new one.
      - block/README.md states the least time from a writing clk edge to strobe (1.01 ns) and from strobe to the next writing clk edge (-0.16 ns), block/sta.tcl constrains both at every corner on the routed block, and block/shadow_register_tb.v simulates both limits in Icarus.
-     - closed by tests/block.test (limits met at each corner and violated 1 ps past the least time, the Icarus run at both limits), passing in the CI run of commit 91b5a71
+     - closed by tests/block.test (limits met at each corner and violated 1 ps past the least time, the Icarus run at both limits), passing in the CI run of commit db2e850
    * - 4
      - The yield and margin rows ran only at ss.
      - The corner sf_cold (sf models, -40 C, 0.95 V, VDDH 3.6 V) was added, and switching_yield, contention_margin, contention_margin_sigma and vddl_min run at slow and sf_cold. On ivls_lh_1's schematic (benches/ivls_lh_1_switch.sp with the models and VDD changed by hand, 10 mV steps) the lowest VDD that switches both ways within 10 ns is 0.87 V at ss and 0.84 V at sf, so for this sizing sf is the easier corner, not the harder one: the kit's hv NMOS is stronger at sf, and the 2 um latch PMOS moves little.
@@ -172,15 +172,15 @@ Review of the first block and the characterisation plan
    * - R2
      - The flip-flops cost about ten times the up-shifter a nanosecond, so three cells times three corners is not a budget.
      - Characterisation is budgeted by count times the cost of one transient, each bench's step is chosen against a run at a tenth of it, and counts are cut where a table is smooth.
-     - The characterisation time table in ci_time.rst (the .ci/run of commit ded1288), with the count of transients for each cell and corner and the extrapolation to nine cells.
+     - The characterisation time table in ci_time.rst (the .ci/run of commit ded1288), with the count of transients for each cell and corner and the extrapolation to nine cells. The step comparisons are the tests time-step in tests/char.test (ivls_lh_1) and sequential-time-step in tests/sequential.test (both flops, at the slow corner).
    * - R3
      - A limit between strobe and clk derived at typ is 0.12 ns short at slow, and an Icarus test that accepts either word passes a limit of 0 ns.
      - Limits derived from the routed block at the corner that sets each, constrained by OpenSTA at every corner, and Icarus asked for the new word at one limit and the old word at the other. See F3 for the corner.
-     - tests/block.test: the limit tests at typ, slow and fast, the tests 1 ps past each least time, and the Icarus run of the routed netlist with its typ SDF, passing in the CI run of commit 91b5a71.
+     - tests/block.test: the limit tests at typ, slow and fast, the tests 1 ps past each least time, and the Icarus run of the routed netlist with its typ SDF, passing in the CI run of commit db2e850.
    * - R4
      - ivdfrbp2_1's Q_N rises on reset, so an arc list without RESET_B to Q_N leaves signoff's liberty check reporting it missing.
      - RESET_B to Q and to Q_N are both characterised.
-     - The preset arcs RESET_B to Q_N0 and Q_N1 in ivdfrbp2_1's Liberty at every corner. signoff's liberty check, which reports a missing arc, passes in the CI run of commit ded1288.
+     - The preset arcs RESET_B to Q_N0 and Q_N1 in ivdfrbp2_1's Liberty at every corner. signoff's liberty check, which reports a missing arc, passes in the CI runs of commits ded1288 and db2e850.
    * - R5
      - With VDD taken from the corner, the slow corner's margin reads 210 mV instead of 80 mV, so the 3-sigma gate rests on sf_cold alone.
      - ``vdd = 0.95`` in the ``at`` of contention_margin and contention_margin_sigma, as switching_yield has. The locked specification carries it, and signoff/ivlsreg.limits.toml was copied from it (commit dc39d70).
@@ -208,8 +208,8 @@ Found while drawing the flip-flops and routing the block
    * - F3
      - The plan derives both strobe limits at the slow corner, where the path is longest. That holds for the least time from a writing clk edge to strobe, a setup check, but the least time from strobe to the next writing clk edge is a hold check, which is tightest where CLK to Q is shortest. Derived at slow it is -0.61 ns on the routed block, which the fast corner misses by 0.44 ns.
      - t_clk_strobe is derived at slow and t_strobe_clk at fast, each from the routed block's worst path with a 0.10 ns margin (block/README.md).
-     - tests/block.test, whose limit tests run at all three corners, passing in the CI run of commit 91b5a71.
+     - tests/block.test, whose limit tests run at all three corners, passing in the CI run of commit db2e850.
    * - F4
      - The first routing of the block found no Via1 landing on ivdfrbp2_1's CLK pin: its Metal1 was 0.16 wide, narrower than a Via1 with its enclosure (0.21), and 0.18 from a VSS drop, so the router could not widen it.
      - Every input pin of the flip-flops is 0.26 wide from y = 0.55 up (layout/flop.tcl), placed so that it crosses a line of the 0.48 grid.
-     - The routed block (make block) with no change to the cells' pins in the database, signoff routed passing in the CI run of commit 91b5a71.
+     - The routed block (make block) with no change to the cells' pins in the database, signoff routed passing in the CI run of commit db2e850.

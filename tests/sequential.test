@@ -209,5 +209,56 @@ test sequential-setup-check {the rising setup time passes at its value and fails
     list [expr {[lindex $values 0] > 50e-12}] $result
 } -result {1 {{1 1} {0 0}}}
 
+# The flops' maximum step against a tenth of it, on the extracted netlists at
+# the slow corner, at the smallest and the largest slew and load of the
+# tables: every CLK and RESET_B delay and transition within 1 %.
+test sequential-time-step {flop delays at the maximum step lie within 1 % of a run at a tenth of it} -body {
+    set report {}
+    foreach cell {ivdfrbp2_1 ivlsdfrbp_1} {
+        set netlist [file join $root build extracted $cell.spice]
+        if {![file readable $netlist]} {
+            error "no $netlist; run make extract first"
+        }
+        set drive [dict get [cells::get $cell] drive]
+        set trials {}
+        set points {}
+        foreach {slew load} [list [lindex $cells::slews 0] [lindex $cells::loads 0] \
+                [lindex $cells::slews end] [lindex $cells::loads end]] {
+            set slew [expr {$slew * 1e-9}]
+            set load [expr {$load * $drive * 1e-12}]
+            set pair [sequential::arc_trials $cell slow $slew $load]
+            lappend trials {*}$pair
+            lappend points $slew $load [llength $pair]
+        }
+        set saved $sequential::max_step
+        set runs {}
+        foreach max_step [list $saved [expr {$saved / 10}]] {
+            set sequential::max_step $max_step
+            lappend runs [sequential::simulate $cell slow $netlist $folder $cell.[llength $runs] $trials]
+        }
+        set sequential::max_step $saved
+        lassign $runs coarse fine
+        set index 0
+        foreach {slew load count} $points {
+            set last [expr {$index + $count - 1}]
+            set part [lrange $trials $index $last]
+            set a [sequential::arc_values $cell slow $part [lrange $coarse $index $last] $slew $load 0]
+            set b [sequential::arc_values $cell slow $part [lrange $fine $index $last] $slew $load 0]
+            dict for {mark pins} $a {
+                dict for {pin values} $pins {
+                    if {$pin eq "energy"} continue
+                    foreach x $values y [dict get $b $mark $pin] what {delay transition} {
+                        if {abs($x - $y) > 0.01 * abs($y)} {
+                            lappend report "$cell $mark $pin $what at slew $slew, load $load: $x against $y"
+                        }
+                    }
+                }
+            }
+            incr index $count
+        }
+    }
+    set report
+} -result {}
+
 file delete -force $folder
 cleanupTests

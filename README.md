@@ -1,6 +1,6 @@
 # ivlsreg
 
-ivlsreg is a cell kit for IHP SG13G2 with which 1.2 V control logic drives 3.3 V output-stage enables. Its cells sit in ordinary 3.78 um rows beside sg13g2_stdcell, take VDDH on a Metal3 pin of their own on the 1.26 um track, and keep every thick-oxide NWell island 1.80 um from any NWell of another net. The plan holds up- and down-shifters, flip-flops whose Q leaves on VDDH, multi-bit flops, an hv buffer and a 16-bit shadow register block built from them. So far the three central cells are built; signoff/pending lists every part that is not.
+ivlsreg is a cell kit for IHP SG13G2 with which 1.2 V control logic drives 3.3 V output-stage enables. Its cells sit in ordinary 3.78 um rows beside sg13g2_stdcell, take VDDH on a Metal3 pin of their own on the 1.26 um track, and keep every thick-oxide NWell island 1.80 um from any NWell of another net. The plan holds up- and down-shifters, flip-flops whose Q leaves on VDDH, multi-bit flops, an hv buffer and a 16-bit shadow register block built from them. So far the three central cells and a first shadow register built from them are done; signoff/pending lists every part that is not.
 
 | cell | function | area (um2) | nearest kit area (um2) | status |
 |---|---|---|---|---|
@@ -25,7 +25,7 @@ sf_cold is the contention point of the up-shifters and has no Liberty. The up-sh
 
 ## Set-up
 
-The machine needs Magic 8.3.613 or newer, ngspice 45, KLayout with its Python module, the IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2` with PDK_ROOT exported, and `signoff`. On a fresh machine:
+The machine needs Magic 8.3.613 or newer, ngspice 45, KLayout with its Python module, OpenROAD, OpenSTA (`sta`), Yosys, Icarus Verilog, the IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2` with PDK_ROOT exported, the flow's ihp-sg13g2 platform under `$FLOW_HOME/platforms` with FLOW_HOME exported, and `signoff`. On a fresh machine:
 
     git clone <this repository> ivlsreg && cd ivlsreg
     .ci/install
@@ -34,12 +34,13 @@ The machine needs Magic 8.3.613 or newer, ngspice 45, KLayout with its Python mo
 
 ## Use
 
-    make -j2      # layout, extraction, characterisation, Liberty and Verilog of every cell, in build/
+    make -j2      # layout, extraction, characterisation, Liberty and Verilog of every cell, and the routed block, in build/
+    make block    # the shadow register placed and routed in OpenROAD, in build/block/
     make test     # the project's own tests, then signoff run signoff/ivlsreg.toml
     make lef      # copies build/lef into the committed lef/
     make lib      # copies build/lib and build/verilog into the committed lib/ and verilog/
 
-The Makefile exports `PDK=ihp-sg13g2`, which the project's .spiceinit needs. A cell whose layout script fails leaves no view in build/, and make stops with the script's message. Characterisation runs one job for each cell and corner, so `-j2` gives two workers; it takes about six minutes on two cores. char/README.md says how to check that OpenSTA and Yosys read the Liberty with no warning.
+The Makefile exports `PDK=ihp-sg13g2`, which the project's .spiceinit needs. A cell whose layout script fails leaves no view in build/, and make stops with the script's message. Characterisation runs one job for each cell and corner, so `-j2` gives two workers; it takes about six minutes on two cores. `make block` needs OpenROAD and the kit's platform files of the flow under `$FLOW_HOME`, and block/README.md describes the block, its strobe limits, its timing script and its gate-level simulation. char/README.md says how to check that OpenSTA and Yosys read the Liberty with no warning.
 
 ## Sign-off
 
@@ -59,6 +60,5 @@ The Makefile exports `PDK=ihp-sg13g2`, which the project's .spiceinit needs. A c
 | lib/, verilog/ | Liberty at three corners and Verilog models, written by char/ and tools/verilog.tcl, committed |
 | char/ | the Tcl characteriser (char/README.md) |
 | tools/ | the Liberty reader and the Liberty-to-Verilog generator |
+| block/ | the shadow register: its netlist generator and netlist, reference model, OpenROAD scripts, OpenSTA script, strobe limits and Icarus bench (block/README.md) |
 | .ci/ | install and run |
-
-block/ is kept for the shadow register, which is still on signoff/pending.

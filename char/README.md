@@ -16,6 +16,8 @@ Every table point of a combinational cell is one transient in which the input ri
 
 A flip-flop's table points are simulated with every bit switching the same way, which is the slowest side state, and the reset arcs with the clock low for Q and high for Q_N, for the same reason. The points at a slew of 0.08 ns and a load of 4 fF are interpolated, not simulated (at most 3.5 % from a full table where it was compared). Setup, hold, recovery and removal are one-dimensional tables over clock slew, and the constrained pin is driven at the clock's slew, as signoff drives it when it simulates a constraint again. Each is searched for the earliest passing time, within 4 ps of a failing one, with every bit of a cell searched in the same transient, each bit with its own data edge. A bit passes when, at the settle time after the last edge, each output is within 10 % of its swing of the level it should hold and no output that should hold has moved half its swing. Minimum pulse widths are searched the same way.
 
+Each bench's maximum time step keeps its delays within 1 % of a run at a tenth of it, and a test holds that: 1 ns for the combinational tables (the test time-step in tests/char.test, on ivls_lh_1 at the slow corner) and 3 ns for the flip-flops (sequential-time-step in tests/sequential.test, on both flops at the slow corner, at the smallest and largest slew and load). Where anything moves, ngspice's truncation tolerance sets a much smaller step than either.
+
 A run that fails, a measure that finds no crossing and a missing netlist stop the characteriser with the cell and corner named, and no result is written.
 
 To check that OpenSTA and Yosys read a Liberty file with no warning:
