@@ -24,26 +24,26 @@ emit "    sg13g2_buf_2 write_buffer (.A(wr_en), .X(write));"
 emit "    sg13g2_tiehi tie (.L_HI(one));"
 emit ""
 
+# a register of ivdfrbp2_1 pairs, bit 2n on D0 and Q0
+proc register {name data clock q} {
+    global bits
+    for {set pair 0} {$pair < $bits / 2} {incr pair} {
+        set low [expr {2 * $pair}]
+        set high [expr {2 * $pair + 1}]
+        emit "    ivdfrbp2_1 ${name}_$pair (.D0($data\[$low\]), .D1($data\[$high\]), .CLK($clock), .RESET_B(reset_b),"
+        emit "        .Q0($q\[$low\]), .Q1($q\[$high\]), .Q_N0(), .Q_N1());"
+    }
+    emit ""
+}
+
 # staging register: holds its word unless wr_en
 for {set bit 0} {$bit < $bits} {incr bit} {
     emit "    sg13g2_mux2_1 stage_mux_$bit (.A0(stage_q\[$bit\]), .A1(d\[$bit\]), .S(write), .X(stage_d\[$bit\]));"
 }
-for {set pair 0} {$pair < $bits / 2} {incr pair} {
-    set low [expr {2 * $pair}]
-    set high [expr {2 * $pair + 1}]
-    emit "    ivdfrbp2_1 stage_$pair (.D0(stage_d\[$low\]), .D1(stage_d\[$high\]), .CLK(clk), .RESET_B(reset_b),"
-    emit "        .Q0(stage_q\[$low\]), .Q1(stage_q\[$high\]), .Q_N0(), .Q_N1());"
-}
-emit ""
+register stage stage_d clk stage_q
 
 # shadow register: loads the staging word on strobe
-for {set pair 0} {$pair < $bits / 2} {incr pair} {
-    set low [expr {2 * $pair}]
-    set high [expr {2 * $pair + 1}]
-    emit "    ivdfrbp2_1 shadow_$pair (.D0(stage_q\[$low\]), .D1(stage_q\[$high\]), .CLK(strobe), .RESET_B(reset_b),"
-    emit "        .Q0(shadow_q\[$low\]), .Q1(shadow_q\[$high\]), .Q_N0(), .Q_N1());"
-}
-emit ""
+register shadow stage_q strobe shadow_q
 
 # up to VDDH
 for {set bit 0} {$bit < $bits} {incr bit} {

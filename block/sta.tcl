@@ -19,20 +19,18 @@ proc same {value expected} {
     expr {[string is double -strict $value] && abs($value - $expected) < 1e-6}
 }
 
-# corner table
-set corners {
-    typ {
-        kit sg13g2_stdcell_typ_1p20V_25C ivlsreg ivlsreg_typ_1p20V_3p30V_25C
-        vdd 1.20 vddh 3.30 temperature 25
-    }
-    slow {
-        kit sg13g2_stdcell_slow_1p08V_125C ivlsreg ivlsreg_slow_1p08V_3p00V_125C
-        vdd 1.08 vddh 3.00 temperature 125
-    }
-    fast {
-        kit sg13g2_stdcell_fast_1p32V_m40C ivlsreg ivlsreg_fast_1p32V_3p60V_m40C
-        vdd 1.32 vddh 3.60 temperature -40
-    }
+# corner table: the characteriser's, with the kit's Liberty of each corner
+source [file join [file dirname $block] char spice.tcl]
+set kit_libraries {
+    typ sg13g2_stdcell_typ_1p20V_25C
+    slow sg13g2_stdcell_slow_1p08V_125C
+    fast sg13g2_stdcell_fast_1p32V_m40C
+}
+set corners {}
+dict for {name values} $spice::corners {
+    dict set corners $name [dict create kit [dict get $kit_libraries $name] \
+        ivlsreg [dict get $values library] vdd [dict get $values vdd] \
+        vddh [dict get $values vddh] temperature [dict get $values temp]]
 }
 
 # settings

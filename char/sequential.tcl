@@ -51,6 +51,15 @@ proc sequential::outputs {cell} {
     return [dict keys [dict get [cells::get $cell] outputs]]
 }
 
+# every output at the lightest load of the tables, in F
+proc sequential::light_loads {cell} {
+    set result {}
+    foreach pin [outputs $cell] {
+        dict set result $pin [expr {[lindex [cells::loads $cell] 0] * 1e-12}]
+    }
+    return $result
+}
+
 proc sequential::supplies {cell corner} {
     set result {}
     foreach {supply type} [dict get [cells::get $cell] supplies] {
@@ -468,10 +477,7 @@ proc sequential::idle_trial {cell corner} {
         dict set start [dict get $bit data] 0
         lappend state 0
     }
-    set loads {}
-    foreach pin [outputs $cell] {
-        dict set loads $pin [expr {[lindex [cells::loads $cell] 0] * 1e-12}]
-    }
+    set loads [light_loads $cell]
     set trial [trial $cell $start $state $loads]
     set data [lmap bit [bits $cell] {dict get $bit data}]
     set marks {}
@@ -940,10 +946,7 @@ proc sequential::data_probe {cell corner kind probes slew} {
     foreach offset $offsets {
         set before [expr {max($before, -$offset)}]
     }
-    set loads {}
-    foreach pin [outputs $cell] {
-        dict set loads $pin [expr {[lindex [cells::loads $cell] 0] * 1e-12}]
-    }
+    set loads [light_loads $cell]
     set trial [trial $cell $start $state $loads]
     set clock [expr {$lead + $before + [span $slew] / 2}]
     edge trial CLK $clock $high $slew
@@ -966,10 +969,7 @@ proc sequential::reset_probe {cell corner kind value slew} {
         dict set start [dict get $bit data] $high
         lappend state 0
     }
-    set loads {}
-    foreach pin [outputs $cell] {
-        dict set loads $pin [expr {[lindex [cells::loads $cell] 0] * 1e-12}]
-    }
+    set loads [light_loads $cell]
     set trial [trial $cell $start $state $loads]
     set offset [expr {$kind eq "recovery" ? -$value : $value}]
     set clock [expr {$lead + max(0, -$offset) + [span $slew] / 2}]
@@ -1008,10 +1008,7 @@ proc sequential::pulse_probe {cell corner kind pattern value} {
         set pin CLK
         set levels [expr {$kind eq "low" ? [list 0 $high] : [list $high 0]}]
     }
-    set loads {}
-    foreach output [outputs $cell] {
-        dict set loads $output [expr {[lindex [cells::loads $cell] 0] * 1e-12}]
-    }
+    set loads [light_loads $cell]
     set trial [trial $cell $start $state $loads]
     set time [expr {$lead + [span $slew] / 2}]
     edge trial $pin $time [lindex $levels 0] $slew

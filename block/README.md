@@ -65,7 +65,7 @@ t_clk_strobe is the clk arrival plus CLK to Q plus the wire, less the strobe arr
 | LIBERTY | Liberty files read in this order in place of the corner's kit and ivlsreg Liberty |
 | CLK_TO_STROBE, STROBE_TO_CLK | limits in ns in place of those of block/strobe_limits.tcl |
 
-The script reads the kit's Liberty from `$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib` and ivlsreg's from lib/. It refuses to time a pair unless each file names the corner in its library and default operating conditions, gives the corner's VDD and temperature as nominal and operating values, and, for ivlsreg, maps VDD and VDDH to the corner's values. Every kit Liberty says `nom_process 1`, so the process is compared through the names. Only the header ahead of the first cell is read for this, and a missing attribute is refused too.
+The script reads the kit's Liberty from `$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib` and ivlsreg's from lib/. It takes each corner's VDD, VDDH, temperature and ivlsreg library name from the characteriser's corner table in char/spice.tcl, and names the kit's Liberty of each corner itself. It refuses to time a pair unless each file names the corner in its library and default operating conditions, gives the corner's VDD and temperature as nominal and operating values, and, for ivlsreg, maps VDD and VDDH to the corner's values. Every kit Liberty says `nom_process 1`, so the process is compared through the names. Only the header ahead of the first cell is read for this, and a missing attribute is refused too.
 
 Both limits are constrained as path delays from clock clk to clock strobe (`set_max_delay` of t_clk_strobe and `set_min_delay` of minus t_strobe_clk), with the margin as inter-clock uncertainty and propagated clocks. Every input is driven by sg13g2_buf_2 and every output carries 10 fF. The script prints both worst paths, the longest crossing arcs (strobe to en_h and valid_h, rst_n to rst_h), which gate nothing, and a table of each limit with its slack and least time. It exits with status 1 when a limit is violated, when it refuses the libraries, when a file is missing, when the paths from clk to strobe do not reach every en_h bit, and when a SPEF leaves a connected net without parasitics.
 
