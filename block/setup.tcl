@@ -2,7 +2,9 @@ set platform $::env(FLOW_HOME)/platforms/ihp-sg13g2
 set build build/block
 set design shadow_register
 
-set kit_liberty $platform/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+# the kit's own Liberty, which block/sta.tcl times with too; the platform's
+# copy is an older release
+set kit_liberty $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 set own_liberty lib/ivlsreg_typ_1p20V_3p30V_25C.lib
 
 proc read_libraries {} {
