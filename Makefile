@@ -16,9 +16,9 @@ LIBRARY_fast := ivlsreg_fast_1p32V_3p60V_m40C
 CHAR_SOURCES := $(wildcard char/*.tcl) .spiceinit
 
 .DELETE_ON_ERROR:
-.PHONY: all layout extract characterise verilog lef lib block test tests signoff clean
+.PHONY: all layout extract characterise verilog lef lib block study test tests signoff clean
 
-all: layout characterise verilog block
+all: layout characterise verilog block study
 
 layout: $(foreach cell,$(CELLS),$(BUILD)/gds/$(cell).gds)
 
@@ -110,6 +110,16 @@ $(BLOCK)/shadow_register.gds: block/gds.py $(BLOCK)/shadow_register.def $(foreac
 		--map $(PLATFORM)/sg13g2.map --lef $(PLATFORM)/lef/sg13g2_tech.lef $(PLATFORM)/lef/sg13g2_stdcell.lef $(foreach cell,$(CELLS),lef/$(cell).lef) \
 		--gds $(PDK_ROOT)/$(PDK)/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds $(foreach cell,$(CELLS),$(BUILD)/gds/$(cell).gds) \
 		--out $@ >$(BLOCK)/6_gds.log 2>&1 || { tail -n 5 $(BLOCK)/6_gds.log >&2; false; })
+
+# studies of the up-shifter, each writing its table to build/study
+STUDY := $(BUILD)/study
+study: $(STUDY)/contention.txt $(STUDY)/minimum_vddl.txt $(STUDY)/kit_cells.txt
+
+# contention estimator
+
+# minimum VDDL
+
+# kit cells beside ours
 
 test: tests signoff
 
