@@ -120,6 +120,11 @@ study: $(STUDY)/contention.txt $(STUDY)/minimum_vddl.txt $(STUDY)/kit_cells.txt
 # minimum VDDL
 
 # kit cells beside ours
+KIT_IO_NETLIST := $(PDK_ROOT)/$(PDK)/libs.ref/sg13g2_io/spice/sg13g2_io.spi
+
+$(STUDY)/kit_cells.txt: tools/kit_cells.tcl benches/ivls_lh_1_measure.sp cells/ivls_lh_1/ivls_lh_1.spice char/spice.tcl .spiceinit $(KIT_IO_NETLIST)
+	@mkdir -p $(STUDY)
+	@$(call timed,study kit cells,tclsh tools/kit_cells.tcl $(STUDY)/kit_cells $@)
 
 test: tests signoff
 

@@ -1,6 +1,8 @@
 ivls_lh_1 measure set, A to X into 10 fF
 * signoff replaces the models and the cell below, and sets the temperature that a plain
 * run from the project root leaves at ngspice's 27 C
+* tools/kit_cells.tcl runs sg13g2_LevelUp in this text, in place of the include, the
+* model and supply lines and Xdut, and stops when one of them is missing
 .include cells/ivls_lh_1/ivls_lh_1.spice
 .lib cornerMOSlv.lib mos_tt
 .lib cornerMOShv.lib mos_tt
@@ -34,12 +36,23 @@ let stop = 1n + 2*hold
 * 20p keeps every delay within 1 % of a 2p run at each corner and point of the rows
 tran 20p $&stop
 
+* X low at the rising edge of A, high at its falling edge and low at the end
+* means that it crossed VDDH/2 both ways; these levels are always found, so a
+* cell that does not switch prints switched = 0 instead of failing a measure
+meas tran x_at_rise find v(x) at=$&rise_at
+meas tran x_at_fall find v(x) at=$&fall_at
+meas tran x_at_stop find v(x) at=$&stop
+let switched = x_at_rise lt x_mid and x_at_fall gt x_mid and x_at_stop lt x_mid
+echo switched = $&switched
+
 * edges
 * a measure that finds nothing leaves its -1, which fails the checks below
 let trise = -1
 let tfall = -1
-meas tran trise trig v(a) val=$&a_mid rise=1 targ v(x) val=$&x_mid rise=1 td=$&rise_at
-meas tran tfall trig v(a) val=$&a_mid fall=1 targ v(x) val=$&x_mid fall=1 td=$&fall_at
+if switched
+  meas tran trise trig v(a) val=$&a_mid rise=1 targ v(x) val=$&x_mid rise=1 td=$&rise_at
+  meas tran tfall trig v(a) val=$&a_mid fall=1 targ v(x) val=$&x_mid fall=1 td=$&fall_at
+end
 
 * settled states over the last nanosecond of each hold
 let xhigh = -1
