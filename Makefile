@@ -118,6 +118,9 @@ study: $(STUDY)/contention.txt $(STUDY)/minimum_vddl.txt $(STUDY)/kit_cells.txt
 # contention estimator
 
 # minimum VDDL
+$(STUDY)/minimum_vddl.txt: tools/minimum_vddl.tcl benches/hv_nmos_threshold.sp benches/hv_nmos_threshold_spread.sp char/spice.tcl char/wave.tcl .spiceinit
+	@mkdir -p $(STUDY)
+	@$(call timed,study minimum_vddl,tclsh tools/minimum_vddl.tcl $(STUDY)/minimum_vddl $@)
 
 # kit cells beside ours
 
