@@ -116,6 +116,11 @@ STUDY := $(BUILD)/study
 study: $(STUDY)/contention.txt $(STUDY)/minimum_vddl.txt $(STUDY)/kit_cells.txt
 
 # contention estimator
+CONTENTION_SOURCES := tools/contention.tcl benches/contention_sweep.sp benches/ivls_lh_1_flip.sp \
+	char/spice.tcl char/wave.tcl .spiceinit cells/ivls_lh_1/ivls_lh_1.spice
+
+$(STUDY)/contention.txt: $(CONTENTION_SOURCES) $(BUILD)/extracted/ivls_lh_1.spice
+	@$(call timed,study contention,tclsh tools/contention.tcl study $(STUDY)/contention $@)
 
 # minimum VDDL
 
