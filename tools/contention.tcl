@@ -128,9 +128,11 @@ proc contention::sweep {path} {
             continue
         }
         set numbers [expr {[string is list $line] && [llength $line] == [llength $names]}]
-        foreach value [expr {$numbers ? $line : {}}] {
-            if {![string is double -strict $value]} {
-                set numbers 0
+        if {$numbers} {
+            foreach value $line {
+                if {![string is double -strict $value]} {
+                    set numbers 0
+                }
             }
         }
         if {!$numbers} {
