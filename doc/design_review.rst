@@ -33,7 +33,7 @@ Serious findings
    * - S5
      - Square-law fits put the hv NMOS threshold anywhere from 0.40 to 0.54 V, so VDDL_min moves from 0.63 to 0.77 V.
      - VDDL_min comes from the constant-current threshold; the fit serves only the estimator, with its window stated.
-     - Not run yet: plan:study:minimum_vddl, plan:study:contention_estimator.
+     - The minimum-VDDL study (doc/shifter_study.rst, ``make study`` on commit 6ca4af8): a constant-current threshold of 0.716 V at ss and -40 C, a sigma of 10.0 mV against 10.4 mV by hand, and VDDL_min = 0.946 V. The estimator's fits give 0.57 to 0.61 V at -40 C, each with its window. tests/minimum_vddl.test and tests/contention.test hold both.
    * - S6
      - With no time limit a stand-in "switches" at 0.88 V after 174 ns.
      - A sample switches when X crosses VDDH/2 within 10 ns of A crossing VDD/2, on both edges, into 10 fF.
@@ -213,3 +213,35 @@ Found while drawing the flip-flops and routing the block
      - The first routing of the block found no Via1 landing on ivdfrbp2_1's CLK pin: its Metal1 was 0.16 wide, narrower than a Via1 with its enclosure (0.21), and 0.18 from a VSS drop, so the router could not widen it.
      - Every input pin of the flip-flops is 0.26 wide from y = 0.55 up (layout/flop.tcl), placed so that it crosses a line of the 0.48 grid.
      - The routed block (make block) with no change to the cells' pins in the database, signoff routed passing in the CI run of commit db2e850.
+
+Review of the study, the flop repair and the Monte Carlo rows
+-------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - finding
+     - failing case
+     - fix
+     - covered by
+   * - T1
+     - The study, the clock-energy repair and the Monte Carlo rows together needed about 1,676 s of signoff's time on 2 cores, before six more cells, and the Monte Carlo alone at least 1,750 CPU-seconds.
+     - Margin bisection to 4 mV, a yield row only for ivlsdfrbp_1 on a bench of at most 25 ns, and a Monte Carlo share of at most 8 minutes on 2 cores, fault included.
+     - Not yet: the Monte Carlo benches are not written (plan:study:mismatch). The study itself costs about 50 CPU-seconds in ``make study`` (27 s on two workers, commit 6ca4af8).
+   * - T2
+     - A VDD that does not switch leaves its measures empty, and signoff voids a run in which a failed measure is used again, so a failing sample gives no value instead of a failing one.
+     - Measures that a search or a failing sample leaves empty are preset and listed in the bench's may_fail.
+     - The bench minimum_vddl lists trise and tfall in may_fail and presets them, and tests/minimum_vddl.test runs it on the schematic through VDDs that do not switch. The yield and margin benches are not written yet (plan:study:mismatch).
+   * - T3
+     - With D steady, Q never moves, so a clock-energy bench cannot give CLK to Q, and toggling D inside the energy window adds 14.4 fJ per output edge.
+     - The first clock edges move D both ways for CLK to Q, then D is steady for the four measured periods.
+     - Not yet: the clock-energy bench is not written (plan:study:clock_energy).
+   * - T4
+     - signoff finds no sg13g2_LevelUp, which belongs to the IO library, and ``signoff sim`` refuses a DC Monte Carlo of a bare device.
+     - sg13g2_LevelUp and the threshold spread run in the project's own ngspice runner, in ``make study``, which CI runs.
+     - tools/kit_cells.tcl and tools/minimum_vddl.tcl in ``make study``, with tests/kit_cells.test (LevelUp's printed delays against its waveform) and tests/minimum_vddl.test (the spread against the kit's mismatch parameter by hand).
+   * - T5
+     - The square law is a static flip condition, while vddl_min is a switch within 10 ns, so comparing the two mixes 50 mV or so of definition into the square law's error.
+     - Both predictions are compared with ngspice on the schematic by a flip within 1 us, with the extracted flip point and the 10 ns figure beside them.
+     - doc/shifter_study.rst (Contention estimator), from ``make study`` on commit 6ca4af8: the square law is 34 mV high at ss and 48 mV at sf, the parasitics move the flip point by less than 2 mV, and the 10 ns window costs 53 and 58 mV.

@@ -21,7 +21,7 @@ VDD is the sg13g2_stdcell row rail, VDDH the output-stage supply, and VSS is sha
 | fast | ff | 1.32 | 3.60 | -40 |
 | sf_cold | sf | 0.95 | 3.60 | -40 |
 
-sf_cold is the contention point of the up-shifters and has no Liberty. The up-shifters are specified down to VDDL_min = 0.95 V at -40 C and VDDH = 3.6 V.
+sf_cold is the contention point of the up-shifters and has no Liberty. The up-shifters are specified down to VDDL_min = 0.95 V at -40 C and VDDH = 3.6 V, which doc/shifter_study.rst derives.
 
 ## Set-up
 
@@ -34,8 +34,9 @@ The machine needs Magic 8.3.613 or newer, ngspice 45, KLayout with its Python mo
 
 ## Use
 
-    make -j2      # layout, extraction, characterisation, Liberty and Verilog of every cell, and the routed block, in build/
+    make -j2      # layout, extraction, characterisation, Liberty and Verilog of every cell, the routed block and the studies, in build/
     make block    # the shadow register placed and routed in OpenROAD, in build/block/
+    make study    # the up-shifter studies (doc/shifter_study.rst), in build/study/
     make test     # the project's own tests, then signoff run signoff/ivlsreg.toml
     make lef      # copies build/lef into the committed lef/
     make lib      # copies build/lib and build/verilog into the committed lib/ and verilog/
@@ -53,12 +54,12 @@ The Makefile exports `PDK=ihp-sg13g2`, which the project's .spiceinit needs. A c
 | cells/CELL/ | CELL.spice (schematic, written by hand), CELL.tcl (Magic layout script) |
 | layout/ | template.tcl (the one-row template), devices.tcl (transistor rows, contacts, vias), logic.tcl (lv logic rows placed by rule), flop.tcl (a flip-flop bit and the clock pair), upshift.tcl (the hv stage of the up-shifters), build.tcl (writes the views) |
 | lef/ | LEF abstracts written by Magic, committed |
-| benches/ | ngspice decks: the measure set of each cell, which signoff runs, and the switching bench of ivls_lh_1 |
+| benches/ | ngspice decks: the measure set of each cell and of the kit cells beside them, and the lowest switching VDD of ivls_lh_1, which signoff runs; the switching bench of ivls_lh_1 and the study's sweeps |
 | signoff/ | ivlsreg.toml, ivlsreg.limits.toml, pending |
 | tests/ | tcltest suites (`tclsh tests/all.tcl`), cases/, fixtures/, faults/ |
-| doc/ | template.rst, cells.rst, design_review.rst, ci_time.rst |
+| doc/ | template.rst, cells.rst, shifter_study.rst, design_review.rst, ci_time.rst |
 | lib/, verilog/ | Liberty at three corners and Verilog models, written by char/ and tools/verilog.tcl, committed |
 | char/ | the Tcl characteriser (char/README.md) |
-| tools/ | the Liberty reader and the Liberty-to-Verilog generator |
+| tools/ | the Liberty reader, the Liberty-to-Verilog generator and the study scripts (tools/README.md) |
 | block/ | the shadow register: its netlist generator and netlist, reference model, OpenROAD scripts, OpenSTA script, strobe limits and Icarus bench (block/README.md) |
 | .ci/ | install and run |
