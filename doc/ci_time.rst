@@ -1,7 +1,45 @@
 CI time
 =======
 
-CI must end within 60 minutes on a 2-core machine. The plan's budget is 3 minutes for installation, 4 for layout and extraction, 20 for characterisation, 5 for block place and route, 3 for the project's own tests and 25 for signoff. .ci/run prints the wall time of each stage, and the Makefile prints those of the own tests and of signoff inside ``make test``.
+CI must end within 60 minutes on a 2-core machine. The plan's budget is 3 minutes for installation, 2 for layout and extraction, 16 for characterisation, 3 for block place and route, 3 for the project's own tests and 33 for signoff, of which the Monte Carlo rows may take 8. It has no line for the studies of ``make study``, whose time is taken from the slack of layout and extraction. .ci/run prints the wall time of each stage, and the Makefile prints those of each characterisation job, each study, the own tests and signoff.
+
+Run of commit 1fa35c0
+---------------------
+
+.ci/run on a fresh clone of commit 1fa35c0, with an empty HOME, pinned to two cores (``taskset -c 0,1``) of an 8-core machine, on 2026-12-20, with the up-shifter study added. Other work ran on the remaining six cores at the same time (a load average of 5 to 6), so every stage took longer than in the run of commit db2e850 below with the same cells: routing 112 s against 74 s, characterisation 459 s against 348 s. It ended green, with SIGNOFF OPEN.
+
+.. list-table::
+   :header-rows: 1
+
+   * - stage
+     - wall time (s)
+     - budget (s)
+   * - .ci/install (nothing was missing, so apt did not run)
+     - 1
+     - 180
+   * - layout and extraction (``make layout extract``, three cells)
+     - 7
+     - 120
+   * - characterisation (``make -j2 characterise verilog``, three cells at three corners)
+     - 459
+     - 960
+   * - block place and route (``make block``)
+     - 116
+     - 180
+   * - study (``make -j2 study``)
+     - 30
+     -
+   * - own tests (``tclsh tests/all.tcl``)
+     - 123
+     - 180
+   * - signoff (``signoff run signoff/ivlsreg.toml``)
+     - 752
+     - 1980
+   * - whole run
+     - 1488
+     - 3600
+
+The study's three parts took 24 s (minimum VDDL, 1,000 Monte Carlo samples of a DC sweep), 30 s (contention, 6 DC sweeps and 54 transients) and 5 s (sg13g2_LevelUp at six points) on the two workers. Of signoff's checks, arcs took 537 s, spec 460 s, logic 359 s, faults 213 s, abutment 99 s and routed 80 s, side by side on the two cores. The spec check now also runs the bench minimum_vddl (8 transients a corner at two corners) and the kit cells' measure benches at three corners.
 
 Run of commit db2e850
 ---------------------
