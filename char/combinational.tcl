@@ -59,9 +59,11 @@ proc combinational::deck {cell corner netlist input output slew_points load_poin
     return [join $lines \n]
 }
 
-# delay, transition and energy of one output edge, from rows whose columns
-# are time, input, output, input current, then each supply's current
-proc combinational::edge {rows edge start low high load supplies leakage} {
+# delay, transition and each supply's energy of one output edge, from rows
+# whose columns are time, input, output, input current, then the current of
+# each supply in the order of supplies (supply name and level); leakage is
+# each supply's standing power, and payer the supply that charges the load
+proc combinational::edge {rows edge start low high load supplies leakage payer} {
     variable half
     set end [expr {$start + $half}]
     set in_level [expr {$low / 2}]
@@ -75,16 +77,22 @@ proc combinational::edge {rows edge start low high load supplies leakage} {
         set last [wave::crossing $rows 2 [expr {0.2 * $high}] fall $first]
     }
 
-    # energy from the supplies, less leakage, less the load's charge where a supply pays for it
-    set energy 0.0
-    set column 4
-    foreach level $supplies {
-        set energy [expr {$energy - $level * [wave::integral $rows $column $start $end]}]
-        incr column
+    # each supply's energy less its leakage, and less the load's charge on the supply that pays for it
+    if {![dict exists $supplies $payer]} {
+        error "the load's supply $payer is not among [dict keys $supplies]"
     }
-    set energy [expr {$energy - $leakage * $half}]
-    if {$edge eq "rise"} {
-        set energy [expr {$energy - $load * $high * $high}]
+    set energy {}
+    set column 4
+    dict for {supply level} $supplies {
+        if {![dict exists $leakage $supply]} {
+            error "no leakage of $supply"
+        }
+        set part [expr {-$level * [wave::integral $rows $column $start $end] - [dict get $leakage $supply] * $half}]
+        if {$edge eq "rise" && $supply eq $payer} {
+            set part [expr {$part - $load * $high * $high}]
+        }
+        dict set energy $supply $part
+        incr column
     }
     set charge [expr {-[wave::integral $rows 3 $start $end]}]
     return [dict create delay [expr {$target - $trigger}] transition [expr {$last - $first}] \
@@ -132,14 +140,15 @@ proc combinational::leakage {cell corner netlist folder input level} {
 proc combinational::settled {rows time supplies} {
     set result {}
     set column 4
-    foreach level $supplies {
-        lappend result [expr {-$level * [wave::mean $rows $column [expr {$time - 1e-9}] $time]}]
+    dict for {supply level} $supplies {
+        dict set result $supply [expr {-$level * [wave::mean $rows $column [expr {$time - 1e-9}] $time]}]
         incr column
     }
     return $result
 }
 
-# tables in ns, pF and pJ, leakage in pW for each input state and supply
+# tables in ns, pF and pJ, energy tables for each supply, leakage in pW for
+# each input state and supply
 proc combinational::characterise {cell corner netlist folder} {
     variable half
     variable lead
@@ -150,39 +159,42 @@ proc combinational::characterise {cell corner netlist folder} {
     lassign $arc input output sense
     set low [cells::level $cell $input $corner]
     set high [cells::level $cell $output $corner]
+    set payer [lindex [dict get $description outputs $output] 0]
     set values [spice::corner $corner]
-    set names {}
     set supplies {}
     foreach {supply type} [dict get $description supplies] {
         if {$type ne "primary_ground"} {
-            lappend names $supply
-            lappend supplies [dict get $values [string tolower $supply]]
+            dict set supplies $supply [dict get $values [string tolower $supply]]
         }
     }
 
     spice::run $folder arcs [deck $cell $corner $netlist $input $output $slew_points $load_points]
 
     set tables {}
+    set energies {}
     set charges {rise {} fall {}}
     set index 0
     foreach slew $slew_points {
-        set rows_of {}
         foreach load $load_points {
             set rows [lindex [wave::read [file join $folder point$index.txt]] 1]
             set before_rise [settled $rows $lead $supplies]
             set before_fall [settled $rows [expr {$lead + $half}] $supplies]
-            set leakage [expr {([tcl::mathop::+ {*}$before_rise] + [tcl::mathop::+ {*}$before_fall]) / 2}]
+            set leakage [dict map {supply power} $before_rise {
+                expr {($power + [dict get $before_fall $supply]) / 2}
+            }]
             set load_farad [expr {$load * 1e-12}]
             if {[catch {
-                set rise [edge $rows rise $lead $low $high $load_farad $supplies $leakage]
-                set fall [edge $rows fall [expr {$lead + $half}] $low $high $load_farad $supplies $leakage]
+                set rise [edge $rows rise $lead $low $high $load_farad $supplies $leakage $payer]
+                set fall [edge $rows fall [expr {$lead + $half}] $low $high $load_farad $supplies $leakage $payer]
             } message]} {
                 error "$input to $output at slew $slew ns, load $load pF: $message"
             }
             foreach {key edge_data} [list rise $rise fall $fall] {
                 dict lappend tables cell_$key [expr {[dict get $edge_data delay] * 1e9}]
                 dict lappend tables ${key}_transition [expr {[dict get $edge_data transition] * 1e9}]
-                dict lappend tables ${key}_power [expr {[dict get $edge_data energy] * 1e12}]
+                dict for {supply energy} [dict get $edge_data energy] {
+                    dict lappend energies $supply,${key}_power [expr {$energy * 1e12}]
+                }
                 dict lappend charges $key [dict get $edge_data charge]
             }
             incr index
@@ -202,15 +214,25 @@ proc combinational::characterise {cell corner netlist folder} {
 
     set shaped {}
     dict for {key flat} $tables {
-        set rows {}
-        for {set i 0} {$i < [llength $slew_points]} {incr i} {
-            lappend rows [lrange $flat [expr {$i * [llength $load_points]}] [expr {($i + 1) * [llength $load_points] - 1}]]
-        }
-        dict set shaped $key $rows
+        dict set shaped $key [shape $flat [llength $load_points]]
+    }
+    set powers {}
+    dict for {key flat} $energies {
+        lassign [split $key ,] supply name
+        dict set powers $supply $name [shape $flat [llength $load_points]]
     }
     return [dict create \
         pins [dict create $input [dict create rise_capacitance $rise_capacitance fall_capacitance $fall_capacitance]] \
         arcs [list [dict create related $input pin $output sense $sense type combinational \
-            index_1 $slew_points index_2 $load_points tables $shaped]] \
+            index_1 $slew_points index_2 $load_points tables $shaped powers $powers]] \
         leakage $leakage]
+}
+
+# a flat list of values in rows of count
+proc combinational::shape {flat count} {
+    set rows {}
+    for {set start 0} {$start < [llength $flat]} {incr start $count} {
+        lappend rows [lrange $flat $start [expr {$start + $count - 1}]]
+    }
+    return $rows
 }

@@ -152,18 +152,49 @@ proc liberty::timing {depth arc} {
     line $depth "\}"
 }
 
-proc liberty::power {depth arc} {
-    if {![dict exists $arc tables rise_power] && ![dict exists $arc tables fall_power]} {
-        return
-    }
-    line $depth "internal_power () \{"
-    line [expr {$depth + 1}] "related_pin : \"[dict get $arc related]\";"
-    foreach name {rise_power fall_power} {
-        if {[dict exists $arc tables $name]} {
-            table [expr {$depth + 1}] $name energy [dict get $arc index_1] [dict get $arc index_2] [dict get $arc tables $name]
+# One internal_power group for each power supply of the cell, each with the
+# energy drawn from that supply alone, so that a power report can tell the
+# supplies apart. A part missing or left over stops the writer.
+proc liberty::powers {depth cell what related template index_1 index_2 powers} {
+    set names {}
+    foreach {supply type} [dict get [cells::get $cell] supplies] {
+        if {$type ne "primary_ground"} {
+            lappend names $supply
         }
     }
-    line $depth "\}"
+    foreach supply [dict keys $powers] {
+        if {$supply ni $names} {
+            error "$cell: $what has energy from $supply, which is not a power supply of the cell"
+        }
+    }
+    foreach supply $names {
+        if {![dict exists $powers $supply]} {
+            error "$cell: $what has no energy from $supply"
+        }
+        line $depth "internal_power () \{"
+        if {$related ne ""} {
+            line [expr {$depth + 1}] "related_pin : \"$related\";"
+        }
+        line [expr {$depth + 1}] "related_pg_pin : $supply;"
+        foreach name {rise_power fall_power} {
+            if {![dict exists $powers $supply $name]} {
+                error "$cell: $what has no $name from $supply"
+            }
+            table [expr {$depth + 1}] $name $template $index_1 $index_2 [dict get $powers $supply $name]
+        }
+        line $depth "\}"
+    }
+}
+
+proc liberty::power {depth cell arc} {
+    if {[dict exists $arc tables rise_power] || [dict exists $arc tables fall_power]} {
+        error "$cell: [dict get $arc pin] from [dict get $arc related] has an undivided energy table"
+    }
+    if {![dict exists $arc powers]} {
+        return
+    }
+    powers $depth $cell "[dict get $arc pin] from [dict get $arc related]" [dict get $arc related] energy \
+        [dict get $arc index_1] [dict get $arc index_2] [dict get $arc powers]
 }
 
 proc liberty::constraint {depth constraint} {
@@ -248,11 +279,7 @@ proc liberty::cell {data lef} {
         line 3 "fall_capacitance : [number $fall];"
         if {[dict exists $data pins $pin internal_power]} {
             set energy [dict get $data pins $pin internal_power]
-            line 3 "internal_power () \{"
-            foreach name {rise_power fall_power} {
-                table 4 $name passive [dict get $energy index_1] "" [dict get $energy $name]
-            }
-            line 3 "\}"
+            powers 3 $cell $pin "" passive [dict get $energy index_1] "" [dict get $energy powers]
         }
         foreach constraint [dict get $data constraints] {
             if {[dict get $constraint pin] eq $pin} {
@@ -278,7 +305,7 @@ proc liberty::cell {data lef} {
         }
         foreach arc [dict get $data arcs] {
             if {[dict get $arc pin] eq $pin} {
-                power 3 $arc
+                power 3 $cell $arc
             }
         }
         line 2 "\}"

@@ -423,15 +423,15 @@ proc sequential::expect {cell corner wave state time what} {
     }
 }
 
-# energy from the supplies between two times, less the standing power just
+# energy from each supply between two times, less its standing power just
 # before the first
 proc sequential::energy {cell corner wave from to} {
     set rows [lindex $wave 1]
-    set energy 0.0
+    set energy {}
     dict for {supply level} [supplies $cell $corner] {
         set column [column $wave i(v[string tolower $supply])]
         set standing [wave::mean $rows $column [expr {$from - 0.4e-9}] $from]
-        set energy [expr {$energy - $level * ([wave::integral $rows $column $from $to] - $standing * ($to - $from))}]
+        dict set energy $supply [expr {-$level * ([wave::integral $rows $column $from $to] - $standing * ($to - $from))}]
     }
     return $energy
 }
@@ -525,7 +525,9 @@ proc sequential::inputs {cell corner trial wave} {
                 }
             }
         }
-        set energy [expr {[energy $cell $corner $wave $from $to] / [llength $pins]}]
+        set energy [dict map {supply part} [energy $cell $corner $wave $from $to] {
+            expr {$part / [llength $pins]}
+        }]
         foreach pin $pins {
             dict lappend charges $pin,$edge [charge $wave $pin $from $to]
             dict lappend energies $pin,$edge,$slew $energy
@@ -539,17 +541,20 @@ proc sequential::inputs {cell corner trial wave} {
         set rise [dict get $charges $pin,rise]
         set fall [dict get $charges $pin,fall]
         set powers {}
-        foreach edge {rise fall} {
-            foreach slew [dict get $slews $pin] {
-                set values [dict get $energies $pin,$edge,$slew]
-                dict lappend powers $edge [expr {[tcl::mathop::+ {*}$values] / [llength $values] * 1e12}]
+        foreach supply [dict keys [supplies $cell $corner]] {
+            foreach edge {rise fall} {
+                set means {}
+                foreach slew [dict get $slews $pin] {
+                    set values [lmap energy [dict get $energies $pin,$edge,$slew] {dict get $energy $supply}]
+                    lappend means [expr {[tcl::mathop::+ {*}$values] / [llength $values] * 1e12}]
+                }
+                dict set powers $supply ${edge}_power $means
             }
         }
         dict set result $pin [dict create \
             rise_capacitance [expr {[tcl::mathop::+ {*}$rise] / [llength $rise] / $swing * 1e12}] \
             fall_capacitance [expr {-[tcl::mathop::+ {*}$fall] / [llength $fall] / $swing * 1e12}] \
-            internal_power [dict create index_1 [dict get $slews $pin] \
-                rise_power [dict get $powers rise] fall_power [dict get $powers fall]]]
+            internal_power [dict create index_1 [dict get $slews $pin] powers $powers]]
     }
     return $result
 }
@@ -591,8 +596,9 @@ proc sequential::arc_trials {cell corner slew load} {
     return $result
 }
 
-# delay and transition a marked edge and output, and clock edge energy a
-# switching output
+# delay and transition a marked edge and output, and each supply's clock
+# edge energy a switching output; clock_energy holds each supply's energy of
+# the clock edge alone, which the clock pin's table carries
 proc sequential::arc_values {cell corner trials waves slew load clock_energy} {
     set where "at slew [format %.3g [expr {$slew * 1e9}]] ns, load [format %.3g [expr {$load * 1e12}]] pF"
     set stored {fall 0 rise 1 reset_high 0 reset_low 0}
@@ -604,7 +610,10 @@ proc sequential::arc_values {cell corner trials waves slew load clock_energy} {
             lassign [window $trial $time] from to
             expect $cell $corner $wave [lrepeat [llength [bits $cell]] $level] $to "$related edge $where"
             set switching 0
-            set charged 0.0
+            set charged {}
+            foreach supply [dict keys [supplies $cell $corner]] {
+                dict set charged $supply 0.0
+            }
             foreach bit [bits $cell] {
                 foreach {pin polarity} [dict get $bit outputs] {
                     set edge [expr {$level == $polarity ? "rise" : "fall"}]
@@ -613,13 +622,21 @@ proc sequential::arc_values {cell corner trials waves slew load clock_energy} {
                     incr switching
                     if {$edge eq "rise"} {
                         set high [cells::level $cell $pin $corner]
-                        set charged [expr {$charged + $load * $high * $high}]
+                        set payer [lindex [dict get [cells::get $cell] outputs $pin] 0]
+                        dict set charged $payer [expr {[dict get $charged $payer] + $load * $high * $high}]
                     }
                 }
             }
             if {$related eq "CLK"} {
-                set energy [expr {[energy $cell $corner $wave $from $to] - $charged - $clock_energy}]
-                dict set result $mark energy [expr {$energy / $switching}]
+                set energy {}
+                dict for {supply part} [energy $cell $corner $wave $from $to] {
+                    if {![dict exists $clock_energy $supply]} {
+                        error "no clock energy from $supply"
+                    }
+                    set part [expr {$part - [dict get $charged $supply] - [dict get $clock_energy $supply]}]
+                    dict set energy $supply [expr {$part / $switching}]
+                }
+                dict set result $mark energy $energy
             }
         }
     }
@@ -652,6 +669,15 @@ proc sequential::simulated {cell key axis} {
     return [lmap index [dict get $description $key] {lindex $axis $index}]
 }
 
+# a flat list of values in rows of count
+proc sequential::shape {flat count} {
+    set rows {}
+    for {set start 0} {$start < [llength $flat]} {incr start $count} {
+        lappend rows [lrange $flat $start [expr {$start + $count - 1}]]
+    }
+    return $rows
+}
+
 # the slower of two {delay transition} pairs
 proc sequential::slower {first second} {
     return [expr {[lindex $second 0] > [lindex $first 0] ? $second : $first}]
@@ -661,6 +687,7 @@ proc sequential::arcs {cell corner trials waves clock_energies} {
     set slews [simulated $cell simulated_slews $cells::slews]
     set loads [simulated $cell simulated_loads $cells::loads]
     set tables {}
+    set energies {}
     set index 0
     foreach slew $slews {
         set clock_energy [lindex $clock_energies [lsearch -exact $slews $slew]]
@@ -675,7 +702,9 @@ proc sequential::arcs {cell corner trials waves clock_energies} {
                         lassign [dict get $values $mark $pin] delay transition
                         dict lappend tables $pin,CLK,cell_$edge [expr {$delay * 1e9}]
                         dict lappend tables $pin,CLK,${edge}_transition [expr {$transition * 1e9}]
-                        dict lappend tables $pin,CLK,${edge}_power [expr {[dict get $values $mark energy] * 1e12}]
+                        dict for {supply energy} [dict get $values $mark energy] {
+                            dict lappend energies $pin,$supply,${edge}_power [expr {$energy * 1e12}]
+                        }
                     }
 
                     # reset takes the slower of the clock's two levels
@@ -700,16 +729,21 @@ proc sequential::arcs {cell corner trials waves clock_energies} {
                     if {$owner ne $pin || $source ne $related} {
                         continue
                     }
-                    set rows {}
-                    set count [llength $loads]
-                    for {set row 0} {$row < [llength $slews]} {incr row} {
-                        lappend rows [lrange $flat [expr {$row * $count}] [expr {($row + 1) * $count - 1}]]
-                    }
+                    set rows [shape $flat [llength $loads]]
                     dict set shaped $name [fill $rows $slews $scaled $cells::slews [cells::loads $cell]]
                 }
                 set arc [dict create related $related pin $pin index_1 $cells::slews \
                     index_2 [cells::loads $cell] tables $shaped]
                 if {$related eq "CLK"} {
+                    set powers {}
+                    dict for {key flat} $energies {
+                        lassign [split $key ,] owner supply name
+                        if {$owner eq $pin} {
+                            set rows [shape $flat [llength $loads]]
+                            dict set powers $supply $name [fill $rows $slews $scaled $cells::slews [cells::loads $cell]]
+                        }
+                    }
+                    dict set arc powers $powers
                     dict set arc type rising_edge
                 } elseif {$polarity} {
                     dict set arc type clear
@@ -1476,7 +1510,13 @@ proc sequential::characterise {cell corner netlist folder} {
     }
     set waves [simulate $cell $corner $netlist $folder arcs $trials]
     set pins [inputs $cell $corner $idle [lindex $waves 0]]
-    set clock_energies [lmap value [dict get $pins CLK internal_power rise_power] {expr {$value * 1e-12}}]
+    set parts [dict get $pins CLK internal_power powers]
+    set clock_energies {}
+    for {set index 0} {$index < [llength [dict get $pins CLK internal_power index_1]]} {incr index} {
+        lappend clock_energies [dict map {supply tables} $parts {
+            expr {[lindex [dict get $tables rise_power] $index] * 1e-12}
+        }]
+    }
     set arcs [arcs $cell $corner [lrange $trials 1 end] [lrange $waves 1 end] $clock_energies]
     return [dict create pins $pins arcs $arcs \
         constraints [constraints $cell $corner $netlist $folder [clock_delays $cell $arcs]] \

@@ -147,26 +147,53 @@ library (ivlsreg_fast_1p32V_3p60V_m40C) {
       }
       internal_power () {
         related_pin : "A";
+        related_pg_pin : VDD;
         rise_power (energy) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.176627, 0.172505, 0.168467, 0.164752, 0.163937", \
-            "0.176734, 0.172605, 0.168587, 0.164808, 0.164013", \
-            "0.180507, 0.176382, 0.172279, 0.168174, 0.166828", \
-            "0.210422, 0.204924, 0.199049, 0.191629, 0.18596", \
-            "0.281312, 0.272927, 0.263547, 0.251029, 0.237063" \
+            "0.000685649, 0.000685815, 0.00068579, 0.000685921, 0.000685679", \
+            "0.000625364, 0.000625465, 0.000625417, 0.000625776, 0.000625409", \
+            "0.00125215, 0.00125227, 0.00125233, 0.00125262, 0.00125155", \
+            "0.00368128, 0.00368147, 0.00368139, 0.00368038, 0.00368134", \
+            "0.0105747, 0.0105746, 0.0105747, 0.0105741, 0.0105743" \
           );
         }
         fall_power (energy) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.457203, 0.445652, 0.427791, 0.396879, 0.355972", \
-            "0.455885, 0.444289, 0.426434, 0.395526, 0.354643", \
-            "0.454944, 0.443357, 0.425524, 0.394603, 0.353726", \
-            "0.446219, 0.434632, 0.416792, 0.385884, 0.344993", \
-            "0.449063, 0.437454, 0.419542, 0.388492, 0.347339" \
+            "0.0137646, 0.0137742, 0.0137696, 0.0137697, 0.0137657", \
+            "0.0139108, 0.0139111, 0.0139104, 0.0139115, 0.0139093", \
+            "0.0147793, 0.0147787, 0.0147793, 0.0147786, 0.014779", \
+            "0.017548, 0.0175473, 0.0175491, 0.0175478, 0.0175485", \
+            "0.0247779, 0.0247772, 0.0247775, 0.0247773, 0.0247782" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        related_pg_pin : VDDH;
+        rise_power (energy) {
+          index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
+          index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
+          values ( \
+            "0.175942, 0.171819, 0.167781, 0.164066, 0.163251", \
+            "0.176108, 0.171979, 0.167961, 0.164182, 0.163388", \
+            "0.179255, 0.17513, 0.171027, 0.166921, 0.165576", \
+            "0.20674, 0.201243, 0.195368, 0.187949, 0.182279", \
+            "0.270738, 0.262352, 0.252972, 0.240455, 0.226489" \
+          );
+        }
+        fall_power (energy) {
+          index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
+          index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
+          values ( \
+            "0.443438, 0.431878, 0.414021, 0.38311, 0.342207", \
+            "0.441974, 0.430378, 0.412524, 0.381614, 0.340733", \
+            "0.440164, 0.428578, 0.410745, 0.379824, 0.338947", \
+            "0.428671, 0.417084, 0.399243, 0.368336, 0.327445", \
+            "0.424285, 0.412677, 0.394765, 0.363715, 0.322561" \
           );
         }
       }
@@ -261,6 +288,7 @@ library (ivlsreg_fast_1p32V_3p60V_m40C) {
       rise_capacitance : 0.00191418;
       fall_capacitance : 0.00191519;
       internal_power () {
+        related_pg_pin : VDD;
         rise_power (passive) {
           index_1 ("0.02, 0.2, 1.2");
           values ("0.00514071, 0.00544532, 0.00978731");
@@ -303,6 +331,7 @@ library (ivlsreg_fast_1p32V_3p60V_m40C) {
       rise_capacitance : 0.00205437;
       fall_capacitance : 0.00205543;
       internal_power () {
+        related_pg_pin : VDD;
         rise_power (passive) {
           index_1 ("0.02, 0.2, 1.2");
           values ("0.00514071, 0.00544532, 0.00978731");
@@ -346,6 +375,7 @@ library (ivlsreg_fast_1p32V_3p60V_m40C) {
       rise_capacitance : 0.00316075;
       fall_capacitance : 0.00315815;
       internal_power () {
+        related_pg_pin : VDD;
         rise_power (passive) {
           index_1 ("0.02, 0.2, 0.5, 1.2");
           values ("0.039453, 0.0383575, 0.0396215, 0.0449859");
@@ -374,6 +404,7 @@ library (ivlsreg_fast_1p32V_3p60V_m40C) {
       rise_capacitance : 0.0159776;
       fall_capacitance : 0.015966;
       internal_power () {
+        related_pg_pin : VDD;
         rise_power (passive) {
           index_1 ("0.02, 0.2, 1.2");
           values ("0.00306531, 0.00297779, 0.00831894");
@@ -490,6 +521,7 @@ library (ivlsreg_fast_1p32V_3p60V_m40C) {
       }
       internal_power () {
         related_pin : "CLK";
+        related_pg_pin : VDD;
         rise_power (energy) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
@@ -597,6 +629,7 @@ library (ivlsreg_fast_1p32V_3p60V_m40C) {
       }
       internal_power () {
         related_pin : "CLK";
+        related_pg_pin : VDD;
         rise_power (energy) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
@@ -704,6 +737,7 @@ library (ivlsreg_fast_1p32V_3p60V_m40C) {
       }
       internal_power () {
         related_pin : "CLK";
+        related_pg_pin : VDD;
         rise_power (energy) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
@@ -811,6 +845,7 @@ library (ivlsreg_fast_1p32V_3p60V_m40C) {
       }
       internal_power () {
         related_pin : "CLK";
+        related_pg_pin : VDD;
         rise_power (energy) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
@@ -984,13 +1019,25 @@ library (ivlsreg_fast_1p32V_3p60V_m40C) {
       rise_capacitance : 0.00202035;
       fall_capacitance : 0.00201104;
       internal_power () {
+        related_pg_pin : VDD;
         rise_power (passive) {
           index_1 ("0.02, 0.2, 1.2");
-          values ("0.00515403, 0.00543676, 0.00977945");
+          values ("0.00508196, 0.00536545, 0.00970809");
         }
         fall_power (passive) {
           index_1 ("0.02, 0.2, 1.2");
-          values ("0.00856055, 0.00882428, 0.0133214");
+          values ("0.00863296, 0.00889562, 0.0133928");
+        }
+      }
+      internal_power () {
+        related_pg_pin : VDDH;
+        rise_power (passive) {
+          index_1 ("0.02, 0.2, 1.2");
+          values ("7.20663e-05, 7.13158e-05, 7.13523e-05");
+        }
+        fall_power (passive) {
+          index_1 ("0.02, 0.2, 1.2");
+          values ("-7.24089e-05, -7.13395e-05, -7.13727e-05");
         }
       }
       timing () {
@@ -1027,13 +1074,25 @@ library (ivlsreg_fast_1p32V_3p60V_m40C) {
       rise_capacitance : 0.00298552;
       fall_capacitance : 0.00298497;
       internal_power () {
+        related_pg_pin : VDD;
         rise_power (passive) {
           index_1 ("0.02, 0.2, 0.5, 1.2");
-          values ("0.0208859, 0.0205245, 0.0224867, 0.0286918");
+          values ("0.021089, 0.0207279, 0.0226904, 0.0288967");
         }
         fall_power (passive) {
           index_1 ("0.02, 0.2, 0.5, 1.2");
-          values ("0.0235788, 0.0235223, 0.0256425, 0.032056");
+          values ("0.0233733, 0.0233172, 0.0254372, 0.0318504");
+        }
+      }
+      internal_power () {
+        related_pg_pin : VDDH;
+        rise_power (passive) {
+          index_1 ("0.02, 0.2, 0.5, 1.2");
+          values ("-0.000203063, -0.000203349, -0.00020368, -0.000204914");
+        }
+        fall_power (passive) {
+          index_1 ("0.02, 0.2, 0.5, 1.2");
+          values ("0.000205533, 0.000205073, 0.000205309, 0.000205548");
         }
       }
       timing () {
@@ -1055,13 +1114,25 @@ library (ivlsreg_fast_1p32V_3p60V_m40C) {
       rise_capacitance : 0.0075123;
       fall_capacitance : 0.00751121;
       internal_power () {
+        related_pg_pin : VDD;
         rise_power (passive) {
           index_1 ("0.02, 0.2, 1.2");
-          values ("0.000821591, 0.000741867, 0.00340163");
+          values ("0.0013781, 0.001302, 0.0039605");
         }
         fall_power (passive) {
           index_1 ("0.02, 0.2, 1.2");
-          values ("0.0115308, 0.0114618, 0.0144818");
+          values ("0.0109757, 0.0109032, 0.0139234");
+        }
+      }
+      internal_power () {
+        related_pg_pin : VDDH;
+        rise_power (passive) {
+          index_1 ("0.02, 0.2, 1.2");
+          values ("-0.000556508, -0.000560129, -0.000558871");
+        }
+        fall_power (passive) {
+          index_1 ("0.02, 0.2, 1.2");
+          values ("0.000555125, 0.000558637, 0.000558459");
         }
       }
       timing () {
@@ -1171,26 +1242,53 @@ library (ivlsreg_fast_1p32V_3p60V_m40C) {
       }
       internal_power () {
         related_pin : "CLK";
+        related_pg_pin : VDD;
         rise_power (energy) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.196576, 0.195359, 0.192926, 0.190775, 0.188135", \
-            "0.196556, 0.195339, 0.192905, 0.190759, 0.188106", \
-            "0.196517, 0.195299, 0.192863, 0.190727, 0.188048", \
-            "0.196575, 0.195362, 0.192937, 0.190785, 0.188113", \
-            "0.196899, 0.195691, 0.193275, 0.191076, 0.188386" \
+            "0.0263806, 0.0263826, 0.0263865, 0.0263715, 0.0263771", \
+            "0.0263536, 0.0263555, 0.0263593, 0.0263462, 0.02635", \
+            "0.0262996, 0.0263014, 0.0263049, 0.0262957, 0.026296", \
+            "0.0262565, 0.026258, 0.0262609, 0.0262518, 0.0262551", \
+            "0.0263516, 0.0263533, 0.0263568, 0.0263475, 0.0263459" \
           );
         }
         fall_power (energy) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.405201, 0.398136, 0.384006, 0.364313, 0.339393", \
-            "0.405262, 0.398197, 0.384067, 0.364371, 0.339454", \
-            "0.405383, 0.398319, 0.38419, 0.364489, 0.339576", \
-            "0.405564, 0.3985, 0.38437, 0.36467, 0.339757", \
-            "0.405803, 0.398738, 0.384609, 0.364903, 0.339962" \
+            "0.0228118, 0.0228119, 0.0228122, 0.0228127, 0.0228128", \
+            "0.0228673, 0.0228675, 0.0228679, 0.0228683, 0.0228685", \
+            "0.0229784, 0.0229787, 0.0229792, 0.0229797, 0.0229798", \
+            "0.0231745, 0.0231748, 0.0231753, 0.0231765, 0.0231767", \
+            "0.0235108, 0.023511, 0.0235115, 0.0235118, 0.0235118" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        related_pg_pin : VDDH;
+        rise_power (energy) {
+          index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
+          index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
+          values ( \
+            "0.170195, 0.168977, 0.166539, 0.164404, 0.161758", \
+            "0.170203, 0.168984, 0.166546, 0.164413, 0.161756", \
+            "0.170217, 0.168998, 0.166558, 0.164431, 0.161752", \
+            "0.170318, 0.169104, 0.166676, 0.164533, 0.161858", \
+            "0.170547, 0.169338, 0.166918, 0.164729, 0.16204" \
+          );
+        }
+        fall_power (energy) {
+          index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
+          index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
+          values ( \
+            "0.382389, 0.375324, 0.361193, 0.3415, 0.316581", \
+            "0.382394, 0.375329, 0.361199, 0.341503, 0.316586", \
+            "0.382405, 0.37534, 0.361211, 0.341509, 0.316596", \
+            "0.38239, 0.375325, 0.361195, 0.341493, 0.31658", \
+            "0.382292, 0.375227, 0.361097, 0.341391, 0.31645" \
           );
         }
       }

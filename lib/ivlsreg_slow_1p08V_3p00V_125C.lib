@@ -147,26 +147,53 @@ library (ivlsreg_slow_1p08V_3p00V_125C) {
       }
       internal_power () {
         related_pin : "A";
+        related_pg_pin : VDD;
         rise_power (energy) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.139606, 0.135342, 0.131077, 0.126027, 0.123027", \
-            "0.139353, 0.135096, 0.130803, 0.125783, 0.122771", \
-            "0.139194, 0.13492, 0.130652, 0.125645, 0.122631", \
-            "0.13985, 0.135588, 0.131323, 0.126317, 0.12328", \
-            "0.145401, 0.141136, 0.136875, 0.131666, 0.128163" \
+            "0.00073113, 0.000730891, 0.000731235, 0.000731148, 0.000731072", \
+            "0.000573983, 0.000573864, 0.000573972, 0.000574201, 0.000573983", \
+            "0.000521986, 0.000521954, 0.000521977, 0.000522062, 0.000521913", \
+            "0.000685891, 0.000686049, 0.000685902, 0.000686035, 0.000685686", \
+            "0.00139487, 0.00139476, 0.00139483, 0.00139454, 0.00139424" \
           );
         }
         fall_power (energy) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.27076, 0.263705, 0.253111, 0.235669, 0.214235", \
-            "0.269873, 0.262791, 0.252212, 0.234764, 0.213344", \
-            "0.268866, 0.261785, 0.251204, 0.233756, 0.212319", \
-            "0.267989, 0.260919, 0.250322, 0.232875, 0.21145", \
-            "0.266424, 0.259348, 0.248764, 0.231314, 0.20989" \
+            "0.00855012, 0.00854961, 0.00854963, 0.00855195, 0.00855079", \
+            "0.00839887, 0.00839779, 0.0083969, 0.00839679, 0.00839697", \
+            "0.00839002, 0.00838985, 0.00838913, 0.00838928, 0.00838882", \
+            "0.00859041, 0.00859055, 0.00859052, 0.00859084, 0.00859062", \
+            "0.00932433, 0.00932415, 0.00932454, 0.00932437, 0.00932534" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        related_pg_pin : VDDH;
+        rise_power (energy) {
+          index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
+          index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
+          values ( \
+            "0.138875, 0.134611, 0.130346, 0.125296, 0.122296", \
+            "0.138779, 0.134522, 0.130229, 0.125209, 0.122197", \
+            "0.138672, 0.134398, 0.13013, 0.125123, 0.122109", \
+            "0.139165, 0.134902, 0.130637, 0.125631, 0.122594", \
+            "0.144006, 0.139741, 0.13548, 0.130271, 0.126769" \
+          );
+        }
+        fall_power (energy) {
+          index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
+          index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
+          values ( \
+            "0.26221, 0.255155, 0.244561, 0.227117, 0.205685", \
+            "0.261474, 0.254394, 0.243815, 0.226367, 0.204947", \
+            "0.260476, 0.253395, 0.242815, 0.225367, 0.20393", \
+            "0.259398, 0.252329, 0.241732, 0.224284, 0.20286", \
+            "0.257099, 0.250023, 0.23944, 0.22199, 0.200564" \
           );
         }
       }
@@ -261,6 +288,7 @@ library (ivlsreg_slow_1p08V_3p00V_125C) {
       rise_capacitance : 0.00179895;
       fall_capacitance : 0.00179971;
       internal_power () {
+        related_pg_pin : VDD;
         rise_power (passive) {
           index_1 ("0.02, 0.2, 1.2");
           values ("0.00364329, 0.0035718, 0.00387148");
@@ -303,6 +331,7 @@ library (ivlsreg_slow_1p08V_3p00V_125C) {
       rise_capacitance : 0.00193917;
       fall_capacitance : 0.00193998;
       internal_power () {
+        related_pg_pin : VDD;
         rise_power (passive) {
           index_1 ("0.02, 0.2, 1.2");
           values ("0.00364329, 0.0035718, 0.00387148");
@@ -346,6 +375,7 @@ library (ivlsreg_slow_1p08V_3p00V_125C) {
       rise_capacitance : 0.00296315;
       fall_capacitance : 0.00295761;
       internal_power () {
+        related_pg_pin : VDD;
         rise_power (passive) {
           index_1 ("0.02, 0.2, 0.5, 1.2");
           values ("0.0263904, 0.0257694, 0.0253331, 0.0254105");
@@ -374,6 +404,7 @@ library (ivlsreg_slow_1p08V_3p00V_125C) {
       rise_capacitance : 0.0153253;
       fall_capacitance : 0.0153185;
       internal_power () {
+        related_pg_pin : VDD;
         rise_power (passive) {
           index_1 ("0.02, 0.2, 1.2");
           values ("0.00252019, 0.00225923, 0.00235233");
@@ -490,6 +521,7 @@ library (ivlsreg_slow_1p08V_3p00V_125C) {
       }
       internal_power () {
         related_pin : "CLK";
+        related_pg_pin : VDD;
         rise_power (energy) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
@@ -597,6 +629,7 @@ library (ivlsreg_slow_1p08V_3p00V_125C) {
       }
       internal_power () {
         related_pin : "CLK";
+        related_pg_pin : VDD;
         rise_power (energy) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
@@ -704,6 +737,7 @@ library (ivlsreg_slow_1p08V_3p00V_125C) {
       }
       internal_power () {
         related_pin : "CLK";
+        related_pg_pin : VDD;
         rise_power (energy) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
@@ -811,6 +845,7 @@ library (ivlsreg_slow_1p08V_3p00V_125C) {
       }
       internal_power () {
         related_pin : "CLK";
+        related_pg_pin : VDD;
         rise_power (energy) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
@@ -984,13 +1019,25 @@ library (ivlsreg_slow_1p08V_3p00V_125C) {
       rise_capacitance : 0.00190552;
       fall_capacitance : 0.00190341;
       internal_power () {
+        related_pg_pin : VDD;
         rise_power (passive) {
           index_1 ("0.02, 0.2, 1.2");
-          values ("0.00364658, 0.00356188, 0.00385663");
+          values ("0.00359809, 0.00351385, 0.00380882");
         }
         fall_power (passive) {
           index_1 ("0.02, 0.2, 1.2");
-          values ("0.00573815, 0.00560718, 0.00586858");
+          values ("0.0057872, 0.00565579, 0.00591713");
+        }
+      }
+      internal_power () {
+        related_pg_pin : VDDH;
+        rise_power (passive) {
+          index_1 ("0.02, 0.2, 1.2");
+          values ("4.84885e-05, 4.80248e-05, 4.78117e-05");
+        }
+        fall_power (passive) {
+          index_1 ("0.02, 0.2, 1.2");
+          values ("-4.90541e-05, -4.86044e-05, -4.85517e-05");
         }
       }
       timing () {
@@ -1027,13 +1074,25 @@ library (ivlsreg_slow_1p08V_3p00V_125C) {
       rise_capacitance : 0.00278668;
       fall_capacitance : 0.00277667;
       internal_power () {
+        related_pg_pin : VDD;
         rise_power (passive) {
           index_1 ("0.02, 0.2, 0.5, 1.2");
-          values ("0.0141383, 0.0135996, 0.0134693, 0.0138948");
+          values ("0.0142772, 0.0137384, 0.0136078, 0.0140333");
         }
         fall_power (passive) {
           index_1 ("0.02, 0.2, 0.5, 1.2");
-          values ("0.0157127, 0.0153019, 0.0151656, 0.0155558");
+          values ("0.0155752, 0.0151626, 0.0150266, 0.0154169");
+        }
+      }
+      internal_power () {
+        related_pg_pin : VDDH;
+        rise_power (passive) {
+          index_1 ("0.02, 0.2, 0.5, 1.2");
+          values ("-0.000138891, -0.00013884, -0.000138565, -0.000138463");
+        }
+        fall_power (passive) {
+          index_1 ("0.02, 0.2, 0.5, 1.2");
+          values ("0.000137445, 0.000139288, 0.000138984, 0.0001389");
         }
       }
       timing () {
@@ -1055,13 +1114,25 @@ library (ivlsreg_slow_1p08V_3p00V_125C) {
       rise_capacitance : 0.00718485;
       fall_capacitance : 0.00716911;
       internal_power () {
+        related_pg_pin : VDD;
         rise_power (passive) {
           index_1 ("0.02, 0.2, 1.2");
-          values ("0.000771373, 0.000628472, 0.000663236");
+          values ("0.00114936, 0.00101003, 0.00104457");
         }
         fall_power (passive) {
           index_1 ("0.02, 0.2, 1.2");
-          values ("0.00760262, 0.00743344, 0.00749177");
+          values ("0.00722886, 0.00705371, 0.007111");
+        }
+      }
+      internal_power () {
+        related_pg_pin : VDDH;
+        rise_power (passive) {
+          index_1 ("0.02, 0.2, 1.2");
+          values ("-0.000377984, -0.000381553, -0.000381334");
+        }
+        fall_power (passive) {
+          index_1 ("0.02, 0.2, 1.2");
+          values ("0.000373763, 0.000379731, 0.000380774");
         }
       }
       timing () {
@@ -1171,26 +1242,53 @@ library (ivlsreg_slow_1p08V_3p00V_125C) {
       }
       internal_power () {
         related_pin : "CLK";
+        related_pg_pin : VDD;
         rise_power (energy) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.151567, 0.150268, 0.147669, 0.145258, 0.137966", \
-            "0.151569, 0.15027, 0.147673, 0.145258, 0.138089", \
-            "0.151572, 0.150274, 0.14768, 0.145258, 0.138335", \
-            "0.151521, 0.150227, 0.14764, 0.145209, 0.138918", \
-            "0.151461, 0.15016, 0.147559, 0.145146, 0.140176" \
+            "0.0166097, 0.0166102, 0.0166114, 0.0166116, 0.016611", \
+            "0.0166105, 0.016611, 0.0166121, 0.0166117, 0.0166117", \
+            "0.0166121, 0.0166126, 0.0166135, 0.0166119, 0.0166131", \
+            "0.0165629, 0.0165636, 0.0165649, 0.0165629, 0.0165621", \
+            "0.0164929, 0.0164938, 0.0164955, 0.0164952, 0.0164951" \
           );
         }
         fall_power (energy) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.247404, 0.242995, 0.234177, 0.222637, 0.209098", \
-            "0.24746, 0.243051, 0.234233, 0.222693, 0.209155", \
-            "0.247572, 0.243163, 0.234345, 0.222807, 0.209269", \
-            "0.247847, 0.24344, 0.234626, 0.223087, 0.209558", \
-            "0.248368, 0.243957, 0.235135, 0.223601, 0.210084" \
+            "0.0141896, 0.0141898, 0.0141902, 0.0141906, 0.0141911", \
+            "0.0142023, 0.0142026, 0.014203, 0.0142034, 0.0142039", \
+            "0.0142279, 0.0142281, 0.0142286, 0.014229, 0.0142294", \
+            "0.0142905, 0.0142907, 0.0142912, 0.0142916, 0.014292", \
+            "0.0144063, 0.0144065, 0.014407, 0.0144074, 0.0144077" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        related_pg_pin : VDDH;
+        rise_power (energy) {
+          index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
+          index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
+          values ( \
+            "0.134958, 0.133658, 0.131058, 0.128647, 0.121355", \
+            "0.134958, 0.133659, 0.131061, 0.128647, 0.121477", \
+            "0.13496, 0.133662, 0.131066, 0.128646, 0.121722", \
+            "0.134958, 0.133664, 0.131075, 0.128646, 0.122356", \
+            "0.134968, 0.133666, 0.131063, 0.128651, 0.123681" \
+          );
+        }
+        fall_power (energy) {
+          index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
+          index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
+          values ( \
+            "0.233214, 0.228805, 0.219987, 0.208446, 0.194907", \
+            "0.233257, 0.228848, 0.22003, 0.20849, 0.194951", \
+            "0.233344, 0.228935, 0.220116, 0.208578, 0.19504", \
+            "0.233557, 0.22915, 0.220335, 0.208795, 0.195266", \
+            "0.233962, 0.229551, 0.220728, 0.209193, 0.195676" \
           );
         }
       }

@@ -147,26 +147,53 @@ library (ivlsreg_typ_1p20V_3p30V_25C) {
       }
       internal_power () {
         related_pin : "A";
+        related_pg_pin : VDD;
         rise_power (energy) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.154796, 0.150785, 0.146877, 0.142727, 0.141473", \
-            "0.154515, 0.150521, 0.146605, 0.142466, 0.141208", \
-            "0.154955, 0.150957, 0.147055, 0.142896, 0.141584", \
-            "0.160245, 0.156228, 0.152262, 0.147728, 0.145769", \
-            "0.194007, 0.188612, 0.182858, 0.175179, 0.1689" \
+            "0.000735254, 0.000735311, 0.000735923, 0.000735826, 0.000735408", \
+            "0.000548885, 0.00054877, 0.000548986, 0.000549081, 0.000548805", \
+            "0.000613266, 0.000613593, 0.000613225, 0.000613295, 0.000613066", \
+            "0.00122361, 0.00122351, 0.00122368, 0.00122362, 0.00122331", \
+            "0.00323323, 0.003233, 0.00323312, 0.00323287, 0.00323116" \
           );
         }
         fall_power (energy) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.347962, 0.338868, 0.325021, 0.301859, 0.27268", \
-            "0.346374, 0.337254, 0.323432, 0.30028, 0.271095", \
-            "0.345215, 0.336101, 0.322267, 0.299094, 0.26992", \
-            "0.343094, 0.333969, 0.320142, 0.296963, 0.267803", \
-            "0.33858, 0.329452, 0.315627, 0.292431, 0.263255" \
+            "0.0108774, 0.0108807, 0.0108747, 0.0108787, 0.0108735", \
+            "0.0107509, 0.0107499, 0.0107493, 0.0107511, 0.0107507", \
+            "0.0109193, 0.0109194, 0.0109202, 0.0109195, 0.0109197", \
+            "0.0116602, 0.0116607, 0.0116605, 0.0116602, 0.0116604", \
+            "0.013835, 0.0138341, 0.013834, 0.0138354, 0.0138353" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        related_pg_pin : VDDH;
+        rise_power (energy) {
+          index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
+          index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
+          values ( \
+            "0.154061, 0.15005, 0.146141, 0.141991, 0.140737", \
+            "0.153966, 0.149972, 0.146056, 0.141917, 0.140659", \
+            "0.154342, 0.150344, 0.146442, 0.142283, 0.140971", \
+            "0.159022, 0.155005, 0.151038, 0.146504, 0.144546", \
+            "0.190774, 0.185379, 0.179625, 0.171946, 0.165669" \
+          );
+        }
+        fall_power (energy) {
+          index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
+          index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
+          values ( \
+            "0.337084, 0.327987, 0.314147, 0.29098, 0.261806", \
+            "0.335623, 0.326504, 0.312682, 0.289529, 0.260344", \
+            "0.334295, 0.325181, 0.311347, 0.288175, 0.259", \
+            "0.331434, 0.322308, 0.308482, 0.285303, 0.256143", \
+            "0.324745, 0.315618, 0.301793, 0.278595, 0.249419" \
           );
         }
       }
@@ -261,6 +288,7 @@ library (ivlsreg_typ_1p20V_3p30V_25C) {
       rise_capacitance : 0.00185652;
       fall_capacitance : 0.0018543;
       internal_power () {
+        related_pg_pin : VDD;
         rise_power (passive) {
           index_1 ("0.02, 0.2, 1.2");
           values ("0.00433944, 0.00430736, 0.00540411");
@@ -303,6 +331,7 @@ library (ivlsreg_typ_1p20V_3p30V_25C) {
       rise_capacitance : 0.00199679;
       fall_capacitance : 0.00199452;
       internal_power () {
+        related_pg_pin : VDD;
         rise_power (passive) {
           index_1 ("0.02, 0.2, 1.2");
           values ("0.00433944, 0.00430736, 0.00540411");
@@ -346,6 +375,7 @@ library (ivlsreg_typ_1p20V_3p30V_25C) {
       rise_capacitance : 0.00305945;
       fall_capacitance : 0.00305659;
       internal_power () {
+        related_pg_pin : VDD;
         rise_power (passive) {
           index_1 ("0.02, 0.2, 0.5, 1.2");
           values ("0.0325815, 0.0315166, 0.031336, 0.0324444");
@@ -374,6 +404,7 @@ library (ivlsreg_typ_1p20V_3p30V_25C) {
       rise_capacitance : 0.015626;
       fall_capacitance : 0.0156344;
       internal_power () {
+        related_pg_pin : VDD;
         rise_power (passive) {
           index_1 ("0.02, 0.2, 1.2");
           values ("0.00280553, 0.00247564, 0.00346949");
@@ -490,6 +521,7 @@ library (ivlsreg_typ_1p20V_3p30V_25C) {
       }
       internal_power () {
         related_pin : "CLK";
+        related_pg_pin : VDD;
         rise_power (energy) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
@@ -597,6 +629,7 @@ library (ivlsreg_typ_1p20V_3p30V_25C) {
       }
       internal_power () {
         related_pin : "CLK";
+        related_pg_pin : VDD;
         rise_power (energy) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
@@ -704,6 +737,7 @@ library (ivlsreg_typ_1p20V_3p30V_25C) {
       }
       internal_power () {
         related_pin : "CLK";
+        related_pg_pin : VDD;
         rise_power (energy) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
@@ -811,6 +845,7 @@ library (ivlsreg_typ_1p20V_3p30V_25C) {
       }
       internal_power () {
         related_pin : "CLK";
+        related_pg_pin : VDD;
         rise_power (energy) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
@@ -984,13 +1019,25 @@ library (ivlsreg_typ_1p20V_3p30V_25C) {
       rise_capacitance : 0.00196012;
       fall_capacitance : 0.00195429;
       internal_power () {
+        related_pg_pin : VDD;
         rise_power (passive) {
           index_1 ("0.02, 0.2, 1.2");
-          values ("0.00435243, 0.00429959, 0.00538896");
+          values ("0.00429277, 0.00424076, 0.00533014");
         }
         fall_power (passive) {
           index_1 ("0.02, 0.2, 1.2");
-          values ("0.0070425, 0.00694386, 0.00805748");
+          values ("0.00710277, 0.00700323, 0.00811686");
+        }
+      }
+      internal_power () {
+        related_pg_pin : VDDH;
+        rise_power (passive) {
+          index_1 ("0.02, 0.2, 1.2");
+          values ("5.96593e-05, 5.88291e-05, 5.88239e-05");
+        }
+        fall_power (passive) {
+          index_1 ("0.02, 0.2, 1.2");
+          values ("-6.02696e-05, -5.93663e-05, -5.93806e-05");
         }
       }
       timing () {
@@ -1027,13 +1074,25 @@ library (ivlsreg_typ_1p20V_3p30V_25C) {
       rise_capacitance : 0.00288281;
       fall_capacitance : 0.0028735;
       internal_power () {
+        related_pg_pin : VDD;
         rise_power (passive) {
           index_1 ("0.02, 0.2, 0.5, 1.2");
-          values ("0.0173465, 0.0166155, 0.0168738, 0.018477");
+          values ("0.017515, 0.0167839, 0.0170424, 0.0186466");
         }
         fall_power (passive) {
           index_1 ("0.02, 0.2, 0.5, 1.2");
-          values ("0.0194114, 0.0188759, 0.019176, 0.0208153");
+          values ("0.0192423, 0.0187059, 0.0190055, 0.0206445");
+        }
+      }
+      internal_power () {
+        related_pg_pin : VDDH;
+        rise_power (passive) {
+          index_1 ("0.02, 0.2, 0.5, 1.2");
+          values ("-0.000168501, -0.000168324, -0.000168573, -0.000169623");
+        }
+        fall_power (passive) {
+          index_1 ("0.02, 0.2, 0.5, 1.2");
+          values ("0.000169054, 0.000170095, 0.000170453, 0.000170822");
         }
       }
       timing () {
@@ -1055,13 +1114,25 @@ library (ivlsreg_typ_1p20V_3p30V_25C) {
       rise_capacitance : 0.00734152;
       fall_capacitance : 0.00730507;
       internal_power () {
+        related_pg_pin : VDD;
         rise_power (passive) {
           index_1 ("0.02, 0.2, 1.2");
-          values ("0.000796285, 0.000620557, 0.00110394");
+          values ("0.00126165, 0.00108731, 0.00156994");
         }
         fall_power (passive) {
           index_1 ("0.02, 0.2, 1.2");
-          values ("0.00938491, 0.00920121, 0.00983973");
+          values ("0.00893341, 0.00873637, 0.00937426");
+        }
+      }
+      internal_power () {
+        related_pg_pin : VDDH;
+        rise_power (passive) {
+          index_1 ("0.02, 0.2, 1.2");
+          values ("-0.00046536, -0.000466751, -0.000466001");
+        }
+        fall_power (passive) {
+          index_1 ("0.02, 0.2, 1.2");
+          values ("0.0004515, 0.000464841, 0.000465474");
         }
       }
       timing () {
@@ -1171,26 +1242,53 @@ library (ivlsreg_typ_1p20V_3p30V_25C) {
       }
       internal_power () {
         related_pin : "CLK";
+        related_pg_pin : VDD;
         rise_power (energy) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.174926, 0.173695, 0.171232, 0.16897, 0.165934", \
-            "0.174916, 0.173686, 0.171226, 0.168961, 0.165924", \
-            "0.174896, 0.173669, 0.171214, 0.168943, 0.165904", \
-            "0.174846, 0.173619, 0.171167, 0.168894, 0.165852", \
-            "0.17483, 0.173601, 0.171141, 0.168874, 0.165814" \
+            "0.0210108, 0.0210118, 0.0210139, 0.0210093, 0.0210088", \
+            "0.0210007, 0.021002, 0.0210046, 0.0209994, 0.0209989", \
+            "0.0209806, 0.0209824, 0.0209861, 0.0209797, 0.0209791", \
+            "0.0209122, 0.0209134, 0.0209159, 0.0209108, 0.0209121", \
+            "0.0208487, 0.0208498, 0.0208518, 0.0208475, 0.0208473" \
           );
         }
         fall_power (energy) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.314617, 0.309068, 0.297969, 0.283108, 0.265097", \
-            "0.314657, 0.309107, 0.298008, 0.283147, 0.265136", \
-            "0.314735, 0.309185, 0.298085, 0.283224, 0.265214", \
-            "0.314859, 0.309309, 0.298208, 0.283348, 0.265338", \
-            "0.315004, 0.309458, 0.298366, 0.283501, 0.265486" \
+            "0.0180059, 0.0180062, 0.0180067, 0.0180069, 0.0180071", \
+            "0.0180321, 0.0180324, 0.0180329, 0.0180332, 0.0180334", \
+            "0.0180846, 0.0180848, 0.0180853, 0.0180857, 0.0180859", \
+            "0.0181935, 0.0181938, 0.0181943, 0.0181946, 0.0181947", \
+            "0.0183889, 0.0183891, 0.0183896, 0.0183901, 0.0183902" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        related_pg_pin : VDDH;
+        rise_power (energy) {
+          index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
+          index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
+          values ( \
+            "0.153915, 0.152683, 0.150218, 0.147961, 0.144925", \
+            "0.153915, 0.152684, 0.150221, 0.147962, 0.144925", \
+            "0.153916, 0.152686, 0.150228, 0.147963, 0.144925", \
+            "0.153933, 0.152706, 0.150251, 0.147983, 0.14494", \
+            "0.153981, 0.152751, 0.15029, 0.148026, 0.144967" \
+          );
+        }
+        fall_power (energy) {
+          index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
+          index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
+          values ( \
+            "0.296612, 0.291062, 0.279962, 0.265101, 0.24709", \
+            "0.296625, 0.291075, 0.279975, 0.265114, 0.247103", \
+            "0.296651, 0.2911, 0.28, 0.265139, 0.247128", \
+            "0.296665, 0.291115, 0.280014, 0.265154, 0.247144", \
+            "0.296615, 0.291069, 0.279976, 0.265111, 0.247096" \
           );
         }
       }

@@ -22,6 +22,45 @@ proc near {value reference tolerance} {
     expr {abs($value - $reference) <= $tolerance * abs($reference)}
 }
 
+# The tools' Liberty reader runs in an interpreter of its own, because it
+# shares the namespace liberty with the writer. Each internal_power group
+# comes back as cell, pin, related_pin, when, related_pg_pin and tables.
+set reader [interp create]
+$reader eval [list source [file join $root tools liberty.tcl]]
+$reader eval {
+    proc power_groups {path} {
+        set result {}
+        set library [liberty::read $path]
+        foreach cell [liberty::groups $library cell] {
+            foreach pin [liberty::groups $cell pin] {
+                foreach group [liberty::groups $pin internal_power] {
+                    set tables {}
+                    foreach name {rise_power fall_power} {
+                        foreach table [liberty::groups $group $name] {
+                            set rows [lindex [liberty::complex $table values] 0]
+                            dict set tables $name [lmap row $rows {split [string map {" " ""} $row] ,}]
+                        }
+                    }
+                    lappend result [list [lindex [dict get $cell names] 0] [lindex [dict get $pin names] 0] \
+                        [liberty::attribute $group related_pin] [liberty::attribute $group when] \
+                        [liberty::attribute $group related_pg_pin] $tables]
+                }
+            }
+        }
+        return $result
+    }
+}
+
+# the tables of one pin's group with related_pg_pin supply
+proc power_tables {groups cell pin supply} {
+    set found [lsearch -all -inline -exact -index 4 [lsearch -all -inline -exact -index 1 \
+        [lsearch -all -inline -exact -index 0 $groups $cell] $pin] $supply]
+    if {[llength $found] != 1} {
+        error "$cell $pin has [llength $found] internal_power groups of $supply"
+    }
+    return [lindex $found 0 5]
+}
+
 # waveform measures, by hand
 test ramp-span {a 60 ps slew is a 100 ps straight ramp, as signoff drives it} -body {
     lmap value [spice::ramp 1e-9 0 1.2 60e-12] {format %.4g $value}
@@ -55,23 +94,61 @@ proc edge_rows {edge} {
 }
 
 test edge-rise {a rising edge measured by hand} -body {
-    set result [combinational::edge [edge_rows rise] rise 0 1.2 3.3 10e-15 3.3 0]
-    lmap key {delay transition energy} {format %.4g [dict get $result $key]}
+    set result [combinational::edge [edge_rows rise] rise 0 1.2 3.3 10e-15 {VDDH 3.3} {VDDH 0} VDDH]
+    lmap value [list [dict get $result delay] [dict get $result transition] [dict get $result energy VDDH]] {format %.4g $value}
 } -result {3.5e-10 2.4e-10 1.211e-12}
 
 test edge-fall {a falling edge keeps the load's energy, which the supply did not pay} -body {
-    set result [combinational::edge [edge_rows fall] fall 0 1.2 3.3 10e-15 3.3 0]
-    lmap key {delay transition energy} {format %.4g [dict get $result $key]}
+    set result [combinational::edge [edge_rows fall] fall 0 1.2 3.3 10e-15 {VDDH 3.3} {VDDH 0} VDDH]
+    lmap value [list [dict get $result delay] [dict get $result transition] [dict get $result energy VDDH]] {format %.4g $value}
 } -result {3.5e-10 2.4e-10 1.32e-12}
 
 test edge-wrong-way {a rising edge looked for on a falling waveform fails} -body {
-    combinational::edge [edge_rows fall] rise 0 1.2 3.3 10e-15 3.3 0
+    combinational::edge [edge_rows fall] rise 0 1.2 3.3 10e-15 {VDDH 3.3} {VDDH 0} VDDH
 } -returnCodes error -match glob -result {no rise crossing*}
 
-# against a second simulation: ngspice's own measures at one table point
-test second-simulation {delay, transition, energy, capacitance and leakage against ngspice's meas and op} -body {
+# the rising edge with a second supply: 0.5 mA from 1.2 V for 0.1 ns while
+# the input moves, and 1 uW of VDD and 2 uW of VDDH leakage over the 10 ns
+# half period; VDD gives 0.06 pJ less 0.01 pJ of leakage, and VDDH 1.3203 pJ
+# less 0.02 pJ of leakage and 0.1089 pJ for the load
+proc split_rows {} {
+    set rows {{1.0001e-9 0.0012 0 0 -0.5e-3 0} {1.1001e-9 1.2 0 0 0 0}}
+    foreach row [edge_rows rise] {
+        set time [lindex $row 0]
+        set current [expr {$time > 1.00005e-9 && $time < 1.10005e-9 ? -0.5e-3 : 0}]
+        lappend rows [linsert $row 4 $current]
+    }
+    return [lsort -real -index 0 $rows]
+}
+
+test edge-two-supplies {each supply's energy from its own current, less its own leakage, and the load from VDDH alone} -body {
+    set result [combinational::edge [split_rows] rise 0 1.2 3.3 10e-15 {VDD 1.2 VDDH 3.3} {VDD 1e-6 VDDH 2e-6} VDDH]
+    dict map {supply energy} [dict get $result energy] {format %.4g $energy}
+} -result {VDD 5e-14 VDDH 1.191e-12}
+
+test edge-two-supplies-sum {the parts add up to the undivided figure: all supplies less all leakage and the load} -body {
+    set result [combinational::edge [split_rows] rise 0 1.2 3.3 10e-15 {VDD 1.2 VDDH 3.3} {VDD 1e-6 VDDH 2e-6} VDDH]
+    format %.4g [tcl::mathop::+ {*}[dict values [dict get $result energy]]]
+} -result 1.241e-12
+
+test edge-unknown-payer {a load paid by a supply that the rows do not hold fails} -body {
+    combinational::edge [split_rows] rise 0 1.2 3.3 10e-15 {VDD 1.2 VDDH 3.3} {VDD 1e-6 VDDH 2e-6} VDDL
+} -returnCodes error -result {the load's supply VDDL is not among VDD VDDH}
+
+# Against a second simulation: ngspice's own measures at one table point.
+# Each supply's energy is read back from the written Liberty by the tools'
+# reader and held to that supply's charge, so that swapped or dropped parts
+# fail, and their sum to the undivided figure of all supplies together.
+test second-simulation {delay, transition, energy of each supply, capacitance and leakage against ngspice's meas and op} -body {
     set data [combinational::characterise ivls_lh_1 typ $netlist $folder/char]
     set arc [lindex [dict get $data arcs] 0]
+    dict set data cell ivls_lh_1
+    dict set data corner typ
+    set channel [open $folder/ivls_lh_1.tcl w]
+    puts $channel $data
+    close $channel
+    liberty::write typ $folder/ivls_lh_1.lib [list $folder/ivls_lh_1.tcl] [list $root/build/lef/ivls_lh_1.lef]
+    set groups [$reader eval [list power_groups $folder/ivls_lh_1.lib]]
     set slew_index 2
     set load_index 2
     set slew [lindex $cells::slews $slew_index]
@@ -86,13 +163,22 @@ test second-simulation {delay, transition, energy, capacitance and leakage again
         "meas tran fall trig v(a) val=0.6 fall=1 targ v(x) val=1.65 fall=1" \
         "meas tran t20 when v(x)=0.66 rise=1" "meas tran t80 when v(x)=2.64 rise=1" \
         "let slew_rise = t80 - t20" "print slew_rise" \
-        "meas tran qh integ i(vvddh) from=11n to=21n" "meas tran ql integ i(vvdd) from=11n to=21n" \
+        "meas tran qh_rise integ i(vvddh) from=1n to=11n" "meas tran ql_rise integ i(vvdd) from=1n to=11n" \
+        "meas tran qh_fall integ i(vvddh) from=11n to=21n" "meas tran ql_fall integ i(vvdd) from=11n to=21n" \
         "meas tran qa integ i(va) from=1n to=11n" \
         "quit" ".endc" ".end"] \n]
     set output [spice::run $folder/second second $deck]
-    foreach name {rise fall qh ql qa} {
+    foreach name {rise fall qh_rise ql_rise qh_fall ql_fall qa} {
         regexp -line "^$name\\s+=\\s+(\\S+)" $output -> measured($name)
     }
+    set parts {}
+    foreach supply {VDD VDDH} {
+        set tables [power_tables $groups ivls_lh_1 X $supply]
+        foreach name {rise_power fall_power} {
+            dict set parts $supply,$name [lindex [dict get $tables $name] $slew_index $load_index]
+        }
+    }
+    set load_energy [expr {$load * 1e-12 * 3.3 * 3.3 * 1e12}]
     regexp -line {^slew_rise = (\S+)} $output -> measured(slew)
     set table [dict get $arc tables]
     set report {}
@@ -100,8 +186,12 @@ test second-simulation {delay, transition, energy, capacitance and leakage again
         rise [lindex [dict get $table cell_rise] $slew_index $load_index] [expr {$measured(rise) * 1e9}] \
         fall [lindex [dict get $table cell_fall] $slew_index $load_index] [expr {$measured(fall) * 1e9}] \
         slew [lindex [dict get $table rise_transition] $slew_index $load_index] [expr {$measured(slew) * 1e9}] \
-        fall_energy [lindex [dict get $table fall_power] $slew_index $load_index] \
-            [expr {-(3.3 * $measured(qh) + 1.2 * $measured(ql)) * 1e12}] \
+        vdd_rise_energy [dict get $parts VDD,rise_power] [expr {-1.2 * $measured(ql_rise) * 1e12}] \
+        vddh_rise_energy [dict get $parts VDDH,rise_power] [expr {-3.3 * $measured(qh_rise) * 1e12 - $load_energy}] \
+        vdd_fall_energy [dict get $parts VDD,fall_power] [expr {-1.2 * $measured(ql_fall) * 1e12}] \
+        vddh_fall_energy [dict get $parts VDDH,fall_power] [expr {-3.3 * $measured(qh_fall) * 1e12}] \
+        fall_energy [expr {[dict get $parts VDD,fall_power] + [dict get $parts VDDH,fall_power]}] \
+            [expr {-(3.3 * $measured(qh_fall) + 1.2 * $measured(ql_fall)) * 1e12}] \
         capacitance [dict get $data pins A rise_capacitance] [expr {-$measured(qa) / 1.2 * 1e12}]] {
         if {![near $table_value $reference 0.01]} {
             lappend report "$what $table_value against $reference"
@@ -217,5 +307,70 @@ test missing-result {a missing result stops the writer} -body {
     liberty::write typ $folder/missing.lib [list $folder/none.tcl] [list $root/build/lef/ivls_lh_1.lef]
 } -returnCodes error -match glob -result {no characterisation result *none.tcl}
 
+# energy split by supply
+proc split_result {powers {tables {}}} {
+    set result [small_result 0.007 0.008 {}]
+    set arc [lindex [dict get $result arcs] 0]
+    dict set arc powers $powers
+    dict set arc tables [dict merge [dict get $arc tables] $tables]
+    dict set result arcs [list $arc]
+    return $result
+}
+
+proc write_result {name data} {
+    set channel [open $::folder/$name.tcl w]
+    puts $channel $data
+    close $channel
+    liberty::write typ $::folder/$name.lib [list $::folder/$name.tcl] [list $::root/build/lef/ivls_lh_1.lef]
+    return $::folder/$name.lib
+}
+
+test power-groups-written {each supply's tables land in the group of its own related_pg_pin, read back by the tools' reader} -body {
+    set powers {VDDH {rise_power {{30 40} {50 60}} fall_power {{70 80} {90 100}}}
+        VDD {rise_power {{1 2} {3 4}} fall_power {{5 6} {7 8}}}}
+    set groups [$reader eval [list power_groups [write_result split [split_result $powers]]]]
+    lmap group $groups {lrange $group 1 end}
+} -result {{X A {} VDD {rise_power {{1 2} {3 4}} fall_power {{5 6} {7 8}}}} {X A {} VDDH {rise_power {{30 40} {50 60}} fall_power {{70 80} {90 100}}}}}
+
+test power-part-missing {a cell with VDDH whose energy lacks the VDDH part stops the writer} -body {
+    write_result missing_part [split_result {VDD {rise_power {{1 2} {3 4}} fall_power {{5 6} {7 8}}}}]
+} -returnCodes error -result {ivls_lh_1: X from A has no energy from VDDH}
+
+test power-part-foreign {energy from a supply that the cell does not have stops the writer} -body {
+    set table {rise_power {{1 2} {3 4}} fall_power {{5 6} {7 8}}}
+    write_result foreign [split_result [dict create VDD $table VDDH $table VDDL $table]]
+} -returnCodes error -result {ivls_lh_1: X from A has energy from VDDL, which is not a power supply of the cell}
+
+test power-undivided {a result with one undivided energy table stops the writer} -body {
+    write_result undivided [split_result {} {rise_power {{1 2} {3 4}}}]
+} -returnCodes error -result {ivls_lh_1: X from A has an undivided energy table}
+
+# Every internal_power group of the committed Liberty, by cell: the number
+# of pin, related_pin and when triples, and the related_pg_pin of the groups
+# of each (all triples of a cell alike).
+test committed-power-groups {cells with VDDH split every internal_power group into VDD and VDDH, ivdfrbp2_1 keeps one on VDD} -body {
+    set result {}
+    foreach path [lsort [glob $root/lib/ivlsreg_*.lib]] {
+        set triples {}
+        foreach group [$reader eval [list power_groups $path]] {
+            lassign $group cell pin related when supply
+            dict lappend triples $cell [list $pin $related $when] $supply
+        }
+        set summary {}
+        dict for {cell pairs} $triples {
+            set supplies {}
+            foreach {triple supply} $pairs {
+                dict lappend supplies $triple $supply
+            }
+            lappend summary $cell [dict size $supplies] [lsort -unique [dict values $supplies]]
+        }
+        lappend result [file tail $path] $summary
+    }
+    set result
+} -result [concat {*}[lmap corner {fast_1p32V_3p60V_m40C slow_1p08V_3p00V_125C typ_1p20V_3p30V_25C} {
+    list ivlsreg_$corner.lib {ivls_lh_1 1 {{VDD VDDH}} ivdfrbp2_1 8 VDD ivlsdfrbp_1 4 {{VDD VDDH}}}
+}]]
+
+interp delete $reader
 file delete -force $folder
 cleanupTests

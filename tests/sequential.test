@@ -11,6 +11,7 @@ source [file join $root tests spice.tcl]
 foreach file {spice cells sequential} {
     source [file join $root char $file.tcl]
 }
+source [file join $root tools liberty.tcl]
 
 close [file tempfile folder /tmp/ivlsreg_sequential]
 file delete $folder
@@ -177,7 +178,7 @@ test sequential-stuck-output {a cell whose Q0 cannot switch fails the first cloc
     edited $flat $folder/stuck.spice {{^(XN12_0 Q0) x0_sb} {\1 VSS} {^(XP12_0 Q0) x0_sb} {\1 VSS}}
     set trials [sequential::arc_trials ivdfrbp2_1 typ 80e-12 10e-15]
     set waves [sequential::simulate ivdfrbp2_1 typ $folder/stuck.spice $folder stuck $trials]
-    catch {sequential::arc_values ivdfrbp2_1 typ $trials $waves 80e-12 10e-15 0} message
+    catch {sequential::arc_values ivdfrbp2_1 typ $trials $waves 80e-12 10e-15 {VDD 0}} message
     set message
 } -match glob -result {CLK edge at slew 0.08 ns, load 0.01 pF: Q0 is not at 0 by * ns}
 
@@ -231,6 +232,7 @@ test sequential-time-step {flop delays at the maximum step lie within 1 % of a r
             lappend points $slew $load [llength $pair]
         }
         set saved $sequential::max_step
+        set clock_energy [dict map {supply voltage} [sequential::supplies $cell slow] {expr 0.0}]
         set runs {}
         foreach max_step [list $saved [expr {$saved / 10}]] {
             set sequential::max_step $max_step
@@ -242,8 +244,8 @@ test sequential-time-step {flop delays at the maximum step lie within 1 % of a r
         foreach {slew load count} $points {
             set last [expr {$index + $count - 1}]
             set part [lrange $trials $index $last]
-            set a [sequential::arc_values $cell slow $part [lrange $coarse $index $last] $slew $load 0]
-            set b [sequential::arc_values $cell slow $part [lrange $fine $index $last] $slew $load 0]
+            set a [sequential::arc_values $cell slow $part [lrange $coarse $index $last] $slew $load $clock_energy]
+            set b [sequential::arc_values $cell slow $part [lrange $fine $index $last] $slew $load $clock_energy]
             dict for {mark pins} $a {
                 dict for {pin values} $pins {
                     if {$pin eq "energy"} continue
@@ -255,6 +257,70 @@ test sequential-time-step {flop delays at the maximum step lie within 1 % of a r
                 }
             }
             incr index $count
+        }
+    }
+    set report
+} -result {}
+
+# one value of a pin's internal_power table of supply in a Liberty cell
+proc energy_part {cell pin supply name row column} {
+    foreach group [liberty::groups [lindex [liberty::groups $cell pin $pin] 0] internal_power] {
+        if {[liberty::attribute $group related_pg_pin] eq $supply} {
+            set rows [lindex [liberty::complex [lindex [liberty::groups $group $name] 0] values] 0]
+            return [string trim [lindex [split [lindex $rows $row] ,] $column]]
+        }
+    }
+    error "$pin has no internal_power of $supply"
+}
+
+# A clock edge of ivlsdfrbp_1 that raises Q and one that lowers it, at a
+# slew of 0.2 ns into 10 fF, in a deck of their own at a tenth of the
+# characteriser's step. Each supply's charge over the edge, less its
+# standing current, is held to the committed Liberty's part of that supply:
+# Q's table plus the clock pin's rising edge, which the characteriser takes
+# out of Q, and on VDDH the load's CV2 as well.
+test sequential-energy-split {each supply's part of CLK to Q energy against its own charge in a second simulation} -body {
+    set library [liberty::read [file join $root lib ivlsreg_typ_1p20V_3p30V_25C.lib]]
+    set cell [lindex [liberty::groups $library cell ivlsdfrbp_1] 0]
+    set netlist [file join $root build extracted ivlsdfrbp_1.spice]
+    set span [expr {0.2 / 0.6}]
+    set load 10e-15
+    set edges {}
+    set lines [list [spice::header "ivlsdfrbp_1 clock edges" typ $netlist] \
+        "xdut d clk reset_b q vdd vddh vss ivlsdfrbp_1" "vvdd vdd 0 1.2" "vvddh vddh 0 3.3" "vvss vss 0 0" \
+        "vreset reset_b 0 pwl(0 0 1n 0 1.1n 1.2)" "vd d 0 pwl(0 1.2 17n 1.2 17.1n 0)" "cq q 0 [expr {$load * 1e15}]f"]
+    set clock {0 0}
+    foreach {edge middle end} {rise 8 15.5 fall 24 31.5} {
+        set start [expr {$middle - $span / 2}]
+        lappend clock ${start}n 0 [expr {$middle + $span / 2}]n 1.2 [expr {$middle + 8}]n 1.2 [expr {$middle + 8.1}]n 0
+        lappend edges $edge $start $end
+    }
+    lappend lines "vclk clk 0 pwl([join $clock])" .control "tran 10p 32n 0 300p"
+    foreach {edge start end} $edges {
+        foreach supply {vdd vddh} {
+            lappend lines "meas tran q_${supply}_$edge integ i(v$supply) from=${start}n to=${end}n" \
+                "meas tran s_${supply}_$edge avg i(v$supply) from=[expr {$start - 0.4}]n to=${start}n"
+        }
+    }
+    set output [spice::run $folder/split split [join [concat $lines quit .endc .end] \n]]
+
+    set report {}
+    foreach {edge start end} $edges {
+        foreach supply {VDD VDDH} level {1.2 3.3} {
+            set name [string tolower $supply]_$edge
+            set charge [printed $output q_$name]
+            set standing [printed $output s_$name]
+            if {$charge eq "" || $standing eq ""} {
+                error "ngspice printed no charge of $supply"
+            }
+            set drawn [expr {-$level * ($charge - $standing * ($end - $start) * 1e-9) * 1e12}]
+            set stated [expr {[energy_part $cell Q $supply ${edge}_power 2 2] + [energy_part $cell CLK $supply rise_power 0 1]}]
+            if {$supply eq "VDDH" && $edge eq "rise"} {
+                set stated [expr {$stated + $load * $level * $level * 1e12}]
+            }
+            if {abs($stated - $drawn) > 0.01 * abs($drawn)} {
+                lappend report "$supply $edge: Liberty $stated pJ, ngspice $drawn pJ"
+            }
         }
     }
     set report

@@ -12,7 +12,9 @@ char/ writes the Liberty of ivlsreg at the corners typ, slow and fast. It simula
 | sequential.tcl | the same for the flip-flops, with their constraints |
 | liberty.tcl | `tclsh char/liberty.tcl CORNER LIBERTY RESULT LEF ...` writes one corner's Liberty |
 
-Every table point of a combinational cell is one transient in which the input rises and falls once; all points run in one ngspice process and are measured from the written waveforms. A delay runs from the input's 50 % crossing to the output's, each of its own supply, and a transition from 20 to 80 %. An internal energy is the energy the supplies give in the half period after an edge, less leakage, less the load's CV² on a rising output. Input capacitance is the input's charge over its swing. Leakage comes from a DC operating point for each input state, from each supply, and counts the current that the input's driver gives, which is drawn from the input's own supply.
+Every table point of a combinational cell is one transient in which the input rises and falls once; all points run in one ngspice process and are measured from the written waveforms. A delay runs from the input's 50 % crossing to the output's, each of its own supply, and a transition from 20 to 80 %. An internal energy is the energy that each supply gives in the half period after an edge, less that supply's leakage, and less the load's CV² on a rising output from the supply of the output pin. Input capacitance is the input's charge over its swing. Leakage comes from a DC operating point for each input state, from each supply, and counts the current that the input's driver gives, which is drawn from the input's own supply.
+
+Every internal energy, of an output or of an input pin, is kept for each supply from that supply's own current in the same transient, and the Liberty has one `internal_power` group for each supply of the cell, with its `related_pg_pin`, under the same pin and `related_pin`. In ivls_lh_1 and ivlsdfrbp_1 the VDD group holds the core's energy and the VDDH group the output stage's, with the load's CV² taken from VDDH alone. ivdfrbp2_1 has one group, on VDD. Added together, the groups give the energy of all supplies, the figure that OpenSTA's report_power and signoff's energy comparison use.
 
 A flip-flop's table points are simulated with every bit switching the same way, which is the slowest side state, and the reset arcs with the clock low for Q and high for Q_N, for the same reason. The points at a slew of 0.08 ns and a load of 4 fF are interpolated, not simulated (at most 3.5 % from a full table where it was compared). Setup, hold, recovery and removal are one-dimensional tables over clock slew, and the constrained pin is driven at the clock's slew, as signoff drives it when it simulates a constraint again. Each is searched for the earliest passing time, within 4 ps of a failing one, with every bit of a cell searched in the same transient, each bit with its own data edge. A bit passes when, at the settle time after the last edge, each output is within 10 % of its swing of the level it should hold and no output that should hold has moved half its swing. Minimum pulse widths are searched the same way.
 
