@@ -204,3 +204,199 @@ proc flop::clock {prefix} {
     logic::via ${p}c2 $clock_low cp
     logic::via ${p}c2 $clock_high cp
 }
+
+# Lanes of the paired bit. Every clocked column is whole, one clock on both
+# rows, so cn runs on Metal2 over the NMOS row and cp over the PMOS row, away
+# from each other and from the busy middle tracks.
+namespace eval flop::paired {
+    variable cn_track 0.69
+    variable cp_track 3.09
+    variable low 1.16
+    variable middle 1.58
+    variable reset 2.06
+    variable high 2.54
+
+    # reach of a vertical to the contacts of the narrowest devices
+    variable bottom 0.70
+    variable top 3.10
+
+    # cn into the pair's second inverter, below the PMOS contact beside it
+    variable pair_lane 1.98
+
+    # pin stubs
+    variable pin_stub 2.20
+    variable input_stub 0.70
+
+    variable output_n_width 0.74
+    variable output_p_width 1.12
+    variable clock_n_width 0.64
+    variable clock_p_width 0.96
+}
+
+# One bit whose slave node sn holds the complement of Q. Every clocked
+# column pairs a transmission gate device of one latch with a feedback
+# device of the other, both on the same clock: the master's gate with the
+# slave's feedback around sn, and the slave's gate with the master's
+# feedback around m. Items are named with the prefix, pins with the index,
+# and reverse mirrors the bit, whose clock columns face the clock pair.
+proc flop::paired_bit {prefix index reverse} {
+    namespace upvar paired cn_track cn_track cp_track cp_track low low \
+        middle middle reset reset high high bottom bottom top top \
+        pin_stub pin_stub input_stub input_stub output_n_width output_n output_p_width output_p
+    set p $prefix
+    set d D$index
+    set q Q$index
+    set q_bar Q_N$index
+    foreach net {x m mb mo sn s} {
+        set $net $p$net
+    }
+
+    # outputs and the slave's inverter, the slave, the master's output
+    # stage, the master with its inverter, and the input gate
+    emit [list \
+        [list node ${p}qn $q_bar $q_bar] \
+        [list gate ${p}qninv $s $s $output_n $output_p] \
+        [list node ${p}o1 VSS VDD] \
+        [list gate ${p}sinv $sn $sn 0.42 0.64] \
+        [list node ${p}so $s $s] \
+        [list node ${p}q $q $q] \
+        [list gate ${p}qinv $sn $sn $output_n $output_p] \
+        [list node ${p}o3 VSS VDD] \
+        [list gate ${p}r4 RESET_B RESET_B 0.30 0.42] \
+        [list node ${p}r4r - $sn] \
+        [list gate ${p}f3 $s - 0.30] \
+        [list node ${p}c5l - $mo] \
+        [list gate ${p}c5 cn cn 0.30 0.64] \
+        [list node ${p}sn $sn $sn] \
+        [list gate ${p}c6 cp cp 0.64 0.30] \
+        [list node ${p}c6r $mo -] \
+        [list gate ${p}x7 $mb $s 0.74 0.30] \
+        [list node ${p}x7r VSS VDD] \
+        [list gate ${p}y8 $mb $mb 0.30 1.00] \
+        [list node ${p}y8r - $mo] \
+        [list node ${p}z9l "" VDD] \
+        [list gate ${p}z9 RESET_B RESET_B 0.30 0.42] \
+        [list node ${p}z9r - $x] \
+        [list gate ${p}c10 cp cp 0.30 0.30] \
+        [list node ${p}m $m $m] \
+        [list gate ${p}c11 cn cn 0.30 0.30] \
+        [list node ${p}c11r $x -] \
+        [list gate ${p}e12 - $mb "" 0.30] \
+        [list node ${p}e12r VSS VDD] \
+        [list gate ${p}minv $m $m 0.42 0.64] \
+        [list node ${p}mb $mb $mb] \
+        [list node ${p}rinl VSS $m] \
+        [list gate ${p}rin RESET_B RESET_B] \
+        [list node ${p}rinr - VDD] \
+        [list gate ${p}d $d $d] \
+        [list node ${p}x $x $x]] $reverse
+
+    # m's via sits just above this node's VSS contact, so its stripe keeps
+    # the overhang at the sides
+    dict set logic::items(${p}rinl) narrow 0
+
+    # outputs, with pin stubs over their inverters
+    logic::vertical ${p}q $q $bottom $top
+    logic::vertical ${p}qn $q_bar $bottom $top
+    logic::wire m1 $q $pin_stub ${p}q ${p}qinv
+    logic::wire m1 $q_bar $pin_stub ${p}qn ${p}qninv
+
+    # sn; the s inverter's pad sits under the s wire, so it takes the low track
+    logic::pad ${p}qinv both $middle $sn via alone tall
+    logic::pad ${p}sinv both $low $sn via alone tall
+    logic::vertical ${p}r4r $sn $low $top
+    logic::vertical ${p}r4r $sn $low $middle 0.105
+    logic::via ${p}r4r $low $sn
+    logic::via ${p}r4r $middle $sn
+    logic::vertical ${p}sn $sn $bottom $top
+    logic::via ${p}sn $middle $sn
+    logic::wire m2 $sn $low ${p}sinv ${p}r4r
+    logic::wire m2 $sn $middle ${p}qinv ${p}sn
+
+    # s to the Q_N inverter and to the feedback
+    logic::vertical ${p}so $s $bottom $top
+    logic::via ${p}so $middle $s
+    logic::pad ${p}qninv both $middle $s via alone tall
+    logic::wire m2 $s $middle ${p}so ${p}qninv
+    logic::via ${p}so $high $s
+    logic::pad ${p}f3 both $high $s via alone tall
+    logic::pad ${p}x7 p $high $s via alone tall
+    logic::wire m2 $s $high ${p}so ${p}x7
+
+    # mo
+    logic::vertical ${p}c5l $mo $low $top
+    logic::via ${p}c5l $low $mo
+    logic::vertical ${p}c6r $mo $bottom $low
+    logic::via ${p}c6r $low $mo
+    logic::vertical ${p}y8r $mo $low $top
+    logic::via ${p}y8r $low $mo
+    logic::wire m2 $mo $low ${p}c5l ${p}y8r
+
+    # mb
+    logic::pad ${p}x7 n $middle $mb via alone tall
+    logic::pad ${p}y8 both $middle $mb via alone tall
+    logic::pad ${p}e12 both $middle $mb via alone tall
+    logic::vertical ${p}mb $mb $bottom $top
+    logic::via ${p}mb $middle $mb
+    logic::wire m2 $mb $middle ${p}x7 ${p}mb
+
+    # m
+    logic::vertical ${p}m $m $bottom $top
+    logic::via ${p}m $low $m
+    logic::vertical ${p}rinl $m $low $top
+    logic::via ${p}rinl $low $m
+    logic::pad ${p}minv both $low $m via alone tall
+    logic::wire m2 $m $low ${p}m ${p}rinl
+
+    # x
+    logic::vertical ${p}z9r $x $high $top
+    logic::via ${p}z9r $high $x
+    logic::vertical ${p}c11r $x $bottom $high
+    logic::via ${p}c11r $high $x
+    logic::vertical ${p}x $x $bottom $top
+    logic::via ${p}x $high $x
+    logic::wire m2 $x $high ${p}z9r ${p}x
+
+    # reset
+    foreach gate {r4 z9 rin} {
+        logic::pad $p$gate both $reset RESET_B via alone tall
+    }
+
+    # clocks, out to their tracks over the rows
+    foreach gate {c5 c11} {
+        logic::pad $p$gate both $low cn
+        logic::vertical $p$gate cn $cn_track $low
+        logic::via $p$gate $cn_track cn
+    }
+    foreach gate {c6 c10} {
+        logic::pad $p$gate both $high cp
+        logic::vertical $p$gate cp $high $cp_track
+        logic::via $p$gate $cp_track cp
+    }
+
+    # D pin, with a stub over the uncontacted node beside it
+    logic::pad ${p}d both $low $d
+    logic::vertical ${p}d $d $flop::pin_bottom $low $flop::pin_half
+    logic::wire m1 $d $input_stub ${p}d ${p}rinr
+}
+
+# the shared clock pair of paired bits: cn = !CLK, cp = CLK
+proc flop::paired_clock {prefix} {
+    namespace upvar paired cn_track cn_track cp_track cp_track middle middle \
+        pair_lane pair_lane bottom bottom top top clock_n_width n_width clock_p_width p_width
+    set p $prefix
+    emit [list \
+        [list node ${p}c0 cn cn] \
+        [list gate ${p}clk CLK CLK $n_width $p_width] \
+        [list node ${p}c1 VSS VDD] \
+        [list gate ${p}cinv cn cn $n_width $p_width] \
+        [list node ${p}c2 cp cp]] 0
+    logic::pad ${p}clk both $middle CLK
+    logic::wire m1 CLK $middle ${p}clk ${p}cinv
+    logic::vertical ${p}c0 cn $bottom $top
+    logic::via ${p}c0 $cn_track cn
+    logic::pad ${p}cinv both $pair_lane cn
+    logic::wire m1 cn $pair_lane ${p}c0 ${p}cinv
+    logic::vertical ${p}c2 cp $bottom $top
+    logic::via ${p}c2 $cp_track cp
+}

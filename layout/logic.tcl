@@ -19,6 +19,11 @@ namespace eval logic {
         cnt,poly 0.11 pcnt,diff 0.14 poly,diff 0.07 diff,diff 0.21
     }
 
+    # Nodes and pads made while this is set overhang their contacts with
+    # Metal1 above and below instead of at the sides (M1.c1 asks for two
+    # opposite sides), so that they are no wider than the contacts.
+    variable narrow 0
+
     # cell state
     variable order {}
     variable items
@@ -60,10 +65,11 @@ proc logic::begin {} {
 proc logic::node {name n p} {
     variable order
     variable items
+    variable narrow
     if {[info exists items($name)]} {
         fail "item $name is given twice"
     }
-    set items($name) [dict create kind node n $n p $p]
+    set items($name) [dict create kind node n $n p $p narrow $narrow]
     lappend order $name
 }
 
@@ -86,15 +92,20 @@ proc logic::gate {name n p {n_width ""} {p_width ""}} {
 
 # A poly contact on a gate: row n or p for one piece of a split gate, both
 # for a whole one. With via it carries a Via1 up to Metal2; alone marks a
-# pad that no Metal1 wire joins, which is drawn wide enough for M1.d.
+# pad that no Metal1 wire joins, which is drawn wide enough for M1.d, or
+# tall enough with tall, so that it takes no more width than the via.
 proc logic::pad {gate row y net args} {
     variable pads
+    variable narrow
     foreach option $args {
-        if {$option ni {via alone}} {
-            fail "a pad option is via or alone, not '$option'"
+        if {$option ni {via alone tall}} {
+            fail "a pad option is via, alone or tall, not '$option'"
         }
     }
-    lappend pads [list $gate $row $y $net [expr {"via" in $args}] [expr {"alone" in $args}]]
+    if {"tall" in $args && !("via" in $args && "alone" in $args)} {
+        fail "a tall pad of $gate needs via and alone"
+    }
+    lappend pads [list $gate $row $y $net [expr {"via" in $args}] [expr {"alone" in $args}] [expr {"tall" in $args}] $narrow]
 }
 
 # Metal1 at a node or gate, from y0 to y1, half wide either side of it
@@ -221,9 +232,16 @@ proc logic::shapes {object} {
             }
             lassign [node_rows $name $row] active cut
             lassign $cut cut_low cut_high
-            # the stripe overhangs its contacts across the row only
+            # the stripe overhangs its contacts across the row only, or above
+            # and below when narrow
+            set across $stripe
             set low $cut_low
             set high $cut_high
+            if {[dict get $item narrow]} {
+                set across $half
+                set low [expr {$cut_low - $metal_over_contact}]
+                set high [expr {$cut_high + $metal_over_contact}]
+            }
             if {$net eq "VSS" && $row eq "n"} {
                 set low $rail_low
             }
@@ -232,7 +250,7 @@ proc logic::shapes {object} {
             }
             lappend result [list cnt $net -$half $half $cut_low $cut_high]
             lappend result [list diff [island $name $row] -$diffusion $diffusion {*}$active]
-            lappend result [list m1 $net -$stripe $stripe $low $high]
+            lappend result [list m1 $net -$across $across $low $high]
         }
     } else {
         set half_length [expr {$length / 2}]
@@ -254,7 +272,7 @@ proc logic::shapes {object} {
             }
         }
         foreach pad $pads {
-            lassign $pad gate row y net via alone
+            lassign $pad gate row y net via alone tall narrow
             if {$gate ne $name} {
                 continue
             }
@@ -262,10 +280,14 @@ proc logic::shapes {object} {
             lappend result [list poly $net -$poly_half $poly_half [expr {$y - $poly_half}] [expr {$y + $poly_half}]]
             lappend result [list pcnt $net -$half $half [expr {$y - $half}] [expr {$y + $half}]]
             if {$via} {
-                set metal [expr {$alone ? 0.16 : 0.105}]
-                lappend result [list m1 $net -$metal $metal [expr {$y - 0.145}] [expr {$y + 0.145}]]
+                set metal [expr {$alone && !$tall ? 0.16 : 0.105}]
+                set reach [expr {$tall ? 0.215 : 0.145}]
+                lappend result [list m1 $net -$metal $metal [expr {$y - $reach}] [expr {$y + $reach}]]
                 lappend result [list via $net -0.095 0.095 [expr {$y - 0.095}] [expr {$y + 0.095}]]
                 lappend result [list m2 $net -0.145 0.145 [expr {$y - 0.105}] [expr {$y + 0.105}]]
+            } elseif {$narrow && !$alone} {
+                # for a pad that a vertical joins
+                lappend result [list m1 $net -$half $half [expr {$y - $half - $metal_over_contact}] [expr {$y + $half + $metal_over_contact}]]
             } else {
                 # as tall as a lane's wire, so that a wire ending on it leaves no notch
                 set metal [expr {$alone ? 0.29 : $half + $metal_over_contact}]

@@ -3,23 +3,25 @@ foreach file {template devices logic flop} {
     source [file join $here .. .. layout $file.tcl]
 }
 
-# bit 0 mirrored, the clock pair, bit 1
+# bit 0, the clock pair, bit 1 mirrored; the master's clock columns lie
+# next to the pair
 logic::begin
-flop::bit 0. 0 1 1
-logic::node rst "" ""
-flop::clock c.
-flop::bit 1. 1 0 1
+set logic::narrow 1
+flop::paired_bit 0. 0 0
+flop::paired_clock c.
+flop::paired_bit 1. 1 1
 
-logic::vertical rst RESET_B $flop::pin_bottom $flop::reset $flop::pin_half
-logic::via rst $flop::reset RESET_B
-logic::wire m2 RESET_B $flop::reset 0.r3 1.r3
-logic::wire m2 cp $flop::clock_low 0.tgs 1.tgs
-logic::wire m2 cn $flop::clock_bar 0.fbs 1.fbs
-logic::wire m2 cp $flop::clock_high 0.fbs 1.fbs
+# shared tracks
+set paired flop::paired
+logic::wire m2 RESET_B [set ${paired}::reset] 0.r4 1.r4
+logic::wire m2 cn [set ${paired}::cn_track] 0.c5 1.c5
+logic::wire m2 cp [set ${paired}::cp_track] 0.c6 1.c6
 
-set half $flop::pin_half
-set pins [dict create 0.d $half 1.d $half c.clk $half rst $half 0.b11 0.08 0.b14 0.08 1.b11 0.08 1.b14 0.08]
-lassign [logic::place 0.27 $pins] left right
+# RESET_B pin on a reset column with no NMOS contact beside it
+logic::vertical 1.z9 RESET_B $flop::pin_bottom [set ${paired}::reset] $flop::pin_half
+logic::wire m1 RESET_B [set ${paired}::input_stub] 1.z9 1.z9r
+
+lassign [logic::place 0.27] left right
 set sites [expr {int(ceil(($right + 0.12) / $template::site - 1e-9))}]
 
 template::start ivdfrbp2_1 $sites {D0 D1 CLK RESET_B Q0 Q1 Q_N0 Q_N1 VDD VSS}
@@ -32,12 +34,20 @@ template::lv_well 0 $template::width
 template::lv_psd 0 $template::width
 logic::draw
 
-foreach {item pin top} [list 0.d D0 $flop::reset 1.d D1 $flop::reset c.clk CLK $flop::clock_low rst RESET_B $flop::reset] {
-    set x [logic::x $item]
-    template::pin $pin metal1 [expr {$x - $flop::pin_half}] $flop::pin_bottom [expr {$x + $flop::pin_half}] $top input signal
+# Each pin is labelled on a horizontal stub from one item to another, which
+# crosses a line of the pin grid wherever the items fall.
+proc stub_pin {pin from to y half direction} {
+    set x0 [expr {min([logic::x $from] - $half, [logic::x $to] - 0.08)}]
+    set x1 [expr {max([logic::x $from] + $half, [logic::x $to] + 0.08)}]
+    template::pin $pin metal1 $x0 [expr {$y - 0.08}] $x1 [expr {$y + 0.08}] $direction signal
 }
-foreach {item pin} {0.b11 Q0 0.b14 Q_N0 1.b11 Q1 1.b14 Q_N1} {
-    set x [logic::x $item]
-    template::pin $pin metal1 [expr {$x - 0.08}] 0.70 [expr {$x + 0.08}] 3.00 output signal
+set input [set ${paired}::input_stub]
+set output [set ${paired}::pin_stub]
+foreach {pin from to} {D0 0.d 0.rinr D1 1.d 1.rinr RESET_B 1.z9 1.z9r} {
+    stub_pin $pin $from $to $input $flop::pin_half input
 }
+foreach {pin from to} {Q0 0.q 0.qinv Q_N0 0.qn 0.qninv Q1 1.q 1.qinv Q_N1 1.qn 1.qninv} {
+    stub_pin $pin $from $to $output 0.08 output
+}
+stub_pin CLK c.clk c.cinv [set ${paired}::middle] 0.08 input
 template::finish
