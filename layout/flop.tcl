@@ -227,10 +227,17 @@ namespace eval flop::paired {
     variable pin_stub 2.20
     variable input_stub 0.70
 
+    # Q leaves one inverter after the slave, so its inverter and the one that
+    # drives the slave are as wide as the middle lane and the lv NWell allow
+    variable q_n_width 0.88
+    variable q_p_width 1.24
     variable output_n_width 0.74
     variable output_p_width 1.12
-    variable clock_n_width 0.64
-    variable clock_p_width 0.96
+    variable drive_n_width 0.88
+    variable drive_p_width 1.24
+
+    # clock pair, CLK to cn and cn to cp
+    variable clock_widths {0.64 0.96 0.52 0.78}
 }
 
 # One bit whose slave node sn holds the complement of Q. Every clocked
@@ -242,7 +249,8 @@ namespace eval flop::paired {
 proc flop::paired_bit {prefix index reverse} {
     namespace upvar paired cn_track cn_track cp_track cp_track low low \
         middle middle reset reset high high bottom bottom top top \
-        pin_stub pin_stub input_stub input_stub output_n_width output_n output_p_width output_p
+        pin_stub pin_stub input_stub input_stub output_n_width output_n output_p_width output_p \
+        q_n_width q_n q_p_width q_p drive_n_width drive_n drive_p_width drive_p
     set p $prefix
     set d D$index
     set q Q$index
@@ -257,22 +265,22 @@ proc flop::paired_bit {prefix index reverse} {
         [list node ${p}qn $q_bar $q_bar] \
         [list gate ${p}qninv $s $s $output_n $output_p] \
         [list node ${p}o1 VSS VDD] \
-        [list gate ${p}sinv $sn $sn 0.42 0.64] \
+        [list gate ${p}sinv $sn $sn 0.30 0.42] \
         [list node ${p}so $s $s] \
         [list node ${p}q $q $q] \
-        [list gate ${p}qinv $sn $sn $output_n $output_p] \
+        [list gate ${p}qinv $sn $sn $q_n $q_p] \
         [list node ${p}o3 VSS VDD] \
         [list gate ${p}r4 RESET_B RESET_B 0.30 0.42] \
         [list node ${p}r4r - $sn] \
         [list gate ${p}f3 $s - 0.30] \
         [list node ${p}c5l - $mo] \
-        [list gate ${p}c5 cn cn 0.30 0.64] \
+        [list gate ${p}c5 cn cn 0.30 0.52] \
         [list node ${p}sn $sn $sn] \
         [list gate ${p}c6 cp cp 0.64 0.30] \
         [list node ${p}c6r $mo -] \
-        [list gate ${p}x7 $mb $s 0.74 0.30] \
+        [list gate ${p}x7 $mb $s $drive_n 0.30] \
         [list node ${p}x7r VSS VDD] \
-        [list gate ${p}y8 $mb $mb 0.30 1.00] \
+        [list gate ${p}y8 $mb $mb 0.30 $drive_p] \
         [list node ${p}y8r - $mo] \
         [list node ${p}z9l "" VDD] \
         [list gate ${p}z9 RESET_B RESET_B 0.30 0.42] \
@@ -383,13 +391,14 @@ proc flop::paired_bit {prefix index reverse} {
 # the shared clock pair of paired bits: cn = !CLK, cp = CLK
 proc flop::paired_clock {prefix} {
     namespace upvar paired cn_track cn_track cp_track cp_track middle middle \
-        pair_lane pair_lane bottom bottom top top clock_n_width n_width clock_p_width p_width
+        pair_lane pair_lane bottom bottom top top clock_widths widths
+    lassign $widths clk_n clk_p cinv_n cinv_p
     set p $prefix
     emit [list \
         [list node ${p}c0 cn cn] \
-        [list gate ${p}clk CLK CLK $n_width $p_width] \
+        [list gate ${p}clk CLK CLK $clk_n $clk_p] \
         [list node ${p}c1 VSS VDD] \
-        [list gate ${p}cinv cn cn $n_width $p_width] \
+        [list gate ${p}cinv cn cn $cinv_n $cinv_p] \
         [list node ${p}c2 cp cp]] 0
     logic::pad ${p}clk both $middle CLK
     logic::wire m1 CLK $middle ${p}clk ${p}cinv

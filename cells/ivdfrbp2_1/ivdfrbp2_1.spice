@@ -3,8 +3,8 @@
 * clock pair, shared by both bits
 XNC0 cn CLK VSS VSS sg13_lv_nmos w=0.64u l=0.13u ng=1
 XPC0 cn CLK VDD VDD sg13_lv_pmos w=0.96u l=0.13u ng=1
-XNC1 cp cn VSS VSS sg13_lv_nmos w=0.64u l=0.13u ng=1
-XPC1 cp cn VDD VDD sg13_lv_pmos w=0.96u l=0.13u ng=1
+XNC1 cp cn VSS VSS sg13_lv_nmos w=0.52u l=0.13u ng=1
+XPC1 cp cn VDD VDD sg13_lv_pmos w=0.78u l=0.13u ng=1
 X0 D0 RESET_B cn cp Q0 Q_N0 VDD VSS ivdfrbp2_1_bit
 X1 D1 RESET_B cn cp Q1 Q_N1 VDD VSS ivdfrbp2_1_bit
 .ends
@@ -30,13 +30,13 @@ XP4 m cn md VDD sg13_lv_pmos w=0.30u l=0.13u ng=1
 XP5 md mb VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1
 XP6 m RESET_B VDD VDD sg13_lv_pmos w=0.42u l=0.13u ng=1
 * master output, driving the slave
-XN7 mo mb VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1
-XP7 mo mb VDD VDD sg13_lv_pmos w=1.00u l=0.13u ng=1
+XN7 mo mb VSS VSS sg13_lv_nmos w=0.88u l=0.13u ng=1
+XP7 mo mb VDD VDD sg13_lv_pmos w=1.24u l=0.13u ng=1
 * slave, open while CLK is high
 XN8 mo cp sn VSS sg13_lv_nmos w=0.64u l=0.13u ng=1
-XP8 mo cn sn VDD sg13_lv_pmos w=0.64u l=0.13u ng=1
-XN9 s sn VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1
-XP9 s sn VDD VDD sg13_lv_pmos w=0.64u l=0.13u ng=1
+XP8 mo cn sn VDD sg13_lv_pmos w=0.52u l=0.13u ng=1
+XN9 s sn VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1
+XP9 s sn VDD VDD sg13_lv_pmos w=0.42u l=0.13u ng=1
 XN10 sn cn sc VSS sg13_lv_nmos w=0.30u l=0.13u ng=1
 XN11 sc s se VSS sg13_lv_nmos w=0.30u l=0.13u ng=1
 XN12 se RESET_B VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1
@@ -44,8 +44,8 @@ XP10 sn cp sd VDD sg13_lv_pmos w=0.30u l=0.13u ng=1
 XP11 sd s VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1
 XP12 sn RESET_B VDD VDD sg13_lv_pmos w=0.42u l=0.13u ng=1
 * outputs
-XN13 Q sn VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1
-XP13 Q sn VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1
+XN13 Q sn VSS VSS sg13_lv_nmos w=0.88u l=0.13u ng=1
+XP13 Q sn VDD VDD sg13_lv_pmos w=1.24u l=0.13u ng=1
 XN14 Q_N s VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1
 XP14 Q_N s VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1
 .ends
