@@ -40,6 +40,7 @@ proc logic::fail {message} {
 }
 
 proc logic::begin {} {
+    variable narrow 0
     variable order {}
     variable pads {}
     variable wires {}

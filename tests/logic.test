@@ -148,11 +148,64 @@ test grid-wide {a 0.26 wide pin at 0.34 moves to 0.35, where it reaches the 0.48
     format %.3f [logic::on_grid 0.34 0.13]
 } -result 0.350
 
+# Metal1 of a node and a pad, as {x0 x1 y0 y1} rounded to the nm
+proc metal {object} {
+    lmap shape [logic::shapes $object] {
+        lassign $shape layer net x0 x1 y0 y1
+        if {$layer ne "m1"} continue
+        lmap value [list $x0 $x1 $y0 $y1] {format %.3f $value}
+    }
+}
+
+test narrow-node {a narrow node's stripe is as wide as its contacts and overhangs them 0.05 above and below (M1.c1)} -body {
+    logic::begin
+    set logic::narrow 1
+    logic::node a VSS Y
+    logic::gate g A A 0.30 0.30
+    logic::node y Y VDD
+    logic::pad g both 1.58 A
+    list [metal a] [metal y]
+} -result {{{-0.080 0.080 0.000 0.760} {-0.080 0.080 3.020 3.280}} {{-0.080 0.080 0.500 0.760} {-0.080 0.080 3.020 3.780}}}
+
+test narrow-reset {a new cell starts with nodes as wide as before} -body {
+    set logic::narrow 1
+    inverter
+    metal a
+} -result {{-0.130 0.130 0.000 0.830} {-0.130 0.130 2.950 3.780}}
+
+test narrow-closer {a pad with a via sits 0.05 closer to a narrow node that has no vertical} -body {
+    set gaps {}
+    foreach narrow {0 1} {
+        logic::begin
+        set logic::narrow $narrow
+        logic::node a VSS VDD
+        logic::gate g A A
+        logic::node y Y Y
+        logic::pad g both 1.14 A via
+        logic::place 0
+        lappend gaps [gap g y]
+    }
+    set gaps
+} -result {0.415 0.365}
+
+test tall-pad {a tall pad is as wide as its via and tall enough for M1.d} -body {
+    inverter
+    logic::pad g both 1.16 A via alone tall
+    set shape [lindex [metal g] 1]
+    lassign $shape x0 x1 y0 y1
+    list $shape [expr {($x1 - $x0) * ($y1 - $y0) >= 0.09}]
+} -result {{-0.105 0.105 0.945 1.375} 1}
+
 # garbled input
 test pad-option {an unknown pad option is refused} -body {
     logic::begin
     logic::pad g both 1.16 A vias
-} -returnCodes error -result {template: : logic: a pad option is via or alone, not 'vias'}
+} -returnCodes error -result {template: : logic: a pad option is via, alone or tall, not 'vias'}
+
+test tall-alone {a tall pad that carries no via is refused} -body {
+    logic::begin
+    logic::pad g both 1.16 A alone tall
+} -returnCodes error -result {template: : logic: a tall pad of g needs via and alone}
 
 test twice {an item named twice is refused} -body {
     logic::begin

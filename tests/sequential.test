@@ -120,10 +120,10 @@ test sequential-slower-reset-state {reset takes the slower clock level, in eithe
     list [sequential::slower {154e-12 55e-12} {157e-12 56e-12}] [sequential::slower {157e-12 56e-12} {154e-12 55e-12}]
 } -result {{157e-12 56e-12} {157e-12 56e-12}}
 
-# The clock pulse probe stores 1 in one bit and 0 in the other. Storing 1 is
-# the later of the two, and narrowing a bit's slave transmission gate makes
-# it later still, so 220 ps passes the flat cell in both orders and fails
-# whichever bit is narrowed, stored 1 in bit 0 or in bit 1.
+# The clock pulse probe stores 1 in one bit and 0 in the other. The flat cell
+# needs about 130 ps either way, and a bit whose slave transmission gate is
+# narrowed to 0.15 um and lengthened to 0.6 um needs 220 to 260 ps, so 220 ps
+# passes the flat cell in both orders and fails whichever bit is weakened.
 test sequential-pulse-slower-bit {a clock pulse fails when the slower bit fails, whichever bit it is} -body {
     set result {}
     foreach {netlist patterns} [list $flat {{0 1} {1 0}} \
@@ -174,7 +174,7 @@ test sequential-failed-measure {an output that never crosses stops the measure n
 } -result {CLK to Q0 rise at slew 0.08 ns: Q0 never rises through 0.6 V}
 
 test sequential-stuck-output {a cell whose Q0 cannot switch fails the first clock arc} -body {
-    edited $flat $folder/stuck.spice {{^(XN12_0 Q0) x0_sb} {\1 VSS} {^(XP12_0 Q0) x0_sb} {\1 VSS}}
+    edited $flat $folder/stuck.spice {{^(XN13_0 Q0) x0_sn} {\1 VSS} {^(XP13_0 Q0) x0_sn} {\1 VSS}}
     set trials [sequential::arc_trials ivdfrbp2_1 typ 80e-12 10e-15]
     set waves [sequential::simulate ivdfrbp2_1 typ $folder/stuck.spice $folder stuck $trials]
     catch {sequential::arc_values ivdfrbp2_1 typ $trials $waves 80e-12 10e-15 0} message
