@@ -211,17 +211,20 @@ proc flop::clock {prefix} {
 namespace eval flop::paired {
     variable cn_track 0.69
     variable cp_track 3.09
-    variable low 1.16
-    variable middle 1.58
+
+    # the middle tracks keep 0.42 from each other and as far from the clocks
+    # as they can
+    variable low 1.22
+    variable middle 1.64
     variable reset 2.06
-    variable high 2.54
+    variable high 2.48
 
     # reach of a vertical to the contacts of the narrowest devices
     variable bottom 0.70
     variable top 3.10
 
     # cn into the pair's second inverter, below the PMOS contact beside it
-    variable pair_lane 1.98
+    variable pair_lane 2.04
 
     # pin stubs
     variable pin_stub 2.20
