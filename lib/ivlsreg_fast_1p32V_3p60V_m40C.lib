@@ -200,7 +200,7 @@ library (ivlsreg_fast_1p32V_3p60V_m40C) {
     }
   }
   cell (ivdfrbp2_1) {
-    area : 92.5344;
+    area : 105.235;
     pg_pin (VDD) {
       voltage_name : VDD;
       pg_type : primary_power;
@@ -212,64 +212,64 @@ library (ivlsreg_fast_1p32V_3p60V_m40C) {
     leakage_power () {
       when : "!D0&!D1&!CLK&!RESET_B&!Q0&!Q1&Q_N0&Q_N1";
       related_pg_pin : VDD;
-      value : 1291.34;
+      value : 1284.67;
     }
     leakage_power () {
       when : "D0&D1&!CLK&!RESET_B&!Q0&!Q1&Q_N0&Q_N1";
       related_pg_pin : VDD;
-      value : 1258.13;
+      value : 1251.47;
     }
     leakage_power () {
       when : "!D0&!D1&CLK&!RESET_B&!Q0&!Q1&Q_N0&Q_N1";
       related_pg_pin : VDD;
-      value : 1232.78;
+      value : 1324.1;
     }
     leakage_power () {
       when : "D0&D1&CLK&!RESET_B&!Q0&!Q1&Q_N0&Q_N1";
       related_pg_pin : VDD;
-      value : 1199.58;
+      value : 1290.9;
     }
     leakage_power () {
       when : "!D0&!D1&!CLK&RESET_B&!Q0&!Q1&Q_N0&Q_N1";
       related_pg_pin : VDD;
-      value : 1505.58;
+      value : 1345.36;
     }
     leakage_power () {
       when : "!D0&!D1&!CLK&RESET_B&Q0&Q1&!Q_N0&!Q_N1";
       related_pg_pin : VDD;
-      value : 1582.6;
+      value : 1415.9;
     }
     leakage_power () {
       when : "D0&D1&!CLK&RESET_B&!Q0&!Q1&Q_N0&Q_N1";
       related_pg_pin : VDD;
-      value : 1762.35;
+      value : 1826.33;
     }
     leakage_power () {
       when : "D0&D1&!CLK&RESET_B&Q0&Q1&!Q_N0&!Q_N1";
       related_pg_pin : VDD;
-      value : 1759.66;
+      value : 1802.77;
     }
     leakage_power () {
       when : "!D0&!D1&CLK&RESET_B&!Q0&!Q1&Q_N0&Q_N1";
       related_pg_pin : VDD;
-      value : 1552.85;
+      value : 1383.36;
     }
     leakage_power () {
       when : "!D0&!D1&CLK&RESET_B&Q0&Q1&!Q_N0&!Q_N1";
       related_pg_pin : VDD;
-      value : 1619.02;
+      value : 1857.28;
     }
     leakage_power () {
       when : "D0&D1&CLK&RESET_B&!Q0&!Q1&Q_N0&Q_N1";
       related_pg_pin : VDD;
-      value : 1725.92;
+      value : 1547.43;
     }
     leakage_power () {
       when : "D0&D1&CLK&RESET_B&Q0&Q1&!Q_N0&!Q_N1";
       related_pg_pin : VDD;
-      value : 1712.38;
+      value : 1959.94;
     }
-    cell_leakage_power : 1516.85;
+    cell_leakage_power : 1524.13;
     ff (IQ0, IQN0) {
       clocked_on : "CLK";
       next_state : "D0";
@@ -284,18 +284,18 @@ library (ivlsreg_fast_1p32V_3p60V_m40C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00191519;
-      rise_capacitance : 0.00191418;
-      fall_capacitance : 0.00191519;
+      capacitance : 0.00213244;
+      rise_capacitance : 0.00213244;
+      fall_capacitance : 0.00212888;
       internal_power () {
         related_pg_pin : VDD;
         rise_power (passive) {
           index_1 ("0.02, 0.2, 1.2");
-          values ("0.00514071, 0.00544532, 0.00978731");
+          values ("0.0120408, 0.0120692, 0.016192");
         }
         fall_power (passive) {
           index_1 ("0.02, 0.2, 1.2");
-          values ("0.00856992, 0.00882622, 0.0133253");
+          values ("0.0150905, 0.0151939, 0.0195231");
         }
       }
       timing () {
@@ -303,11 +303,11 @@ library (ivlsreg_fast_1p32V_3p60V_m40C) {
         timing_type : setup_rising;
         rise_constraint (constraint) {
           index_1 ("0.04, 0.3, 1.2");
-          values ("0.0635859, 0.0848191, 0.121407");
+          values ("0.0854747, 0.131556, 0.20817");
         }
         fall_constraint (constraint) {
           index_1 ("0.04, 0.3, 1.2");
-          values ("-0.0024727, -0.00553591, -0.00739125");
+          values ("0.072898, 0.0905937, 0.143461");
         }
       }
       timing () {
@@ -315,11 +315,11 @@ library (ivlsreg_fast_1p32V_3p60V_m40C) {
         timing_type : hold_rising;
         rise_constraint (constraint) {
           index_1 ("0.04, 0.3, 1.2");
-          values ("-0.0471012, -0.0643345, -0.096922");
+          values ("-0.0854747, -0.129037, -0.205651");
         }
         fall_constraint (constraint) {
           index_1 ("0.04, 0.3, 1.2");
-          values ("0.0156604, 0.0241087, 0.033964");
+          values ("-0.0696836, -0.0873794, -0.140247");
         }
       }
     }
@@ -327,18 +327,18 @@ library (ivlsreg_fast_1p32V_3p60V_m40C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00205543;
-      rise_capacitance : 0.00205437;
-      fall_capacitance : 0.00205543;
+      capacitance : 0.00213551;
+      rise_capacitance : 0.00213551;
+      fall_capacitance : 0.00213195;
       internal_power () {
         related_pg_pin : VDD;
         rise_power (passive) {
           index_1 ("0.02, 0.2, 1.2");
-          values ("0.00514071, 0.00544532, 0.00978731");
+          values ("0.0120408, 0.0120692, 0.016192");
         }
         fall_power (passive) {
           index_1 ("0.02, 0.2, 1.2");
-          values ("0.00856992, 0.00882622, 0.0133253");
+          values ("0.0150905, 0.0151939, 0.0195231");
         }
       }
       timing () {
@@ -346,11 +346,11 @@ library (ivlsreg_fast_1p32V_3p60V_m40C) {
         timing_type : setup_rising;
         rise_constraint (constraint) {
           index_1 ("0.04, 0.3, 1.2");
-          values ("0.0639646, 0.085252, 0.121943");
+          values ("0.0866338, 0.132796, 0.212751");
         }
         fall_constraint (constraint) {
           index_1 ("0.04, 0.3, 1.2");
-          values ("-0.0024727, -0.00603785, -0.00885265");
+          values ("0.0724181, 0.0867931, 0.134002");
         }
       }
       timing () {
@@ -358,11 +358,11 @@ library (ivlsreg_fast_1p32V_3p60V_m40C) {
         timing_type : hold_rising;
         rise_constraint (constraint) {
           index_1 ("0.04, 0.3, 1.2");
-          values ("-0.04748, -0.0647673, -0.0974582");
+          values ("-0.0834194, -0.129582, -0.209537");
         }
         fall_constraint (constraint) {
           index_1 ("0.04, 0.3, 1.2");
-          values ("0.0156604, 0.0248112, 0.035626");
+          values ("-0.0692038, -0.0835787, -0.137021");
         }
       }
     }
@@ -371,28 +371,28 @@ library (ivlsreg_fast_1p32V_3p60V_m40C) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       clock : true;
-      capacitance : 0.00316075;
-      rise_capacitance : 0.00316075;
-      fall_capacitance : 0.00315815;
+      capacitance : 0.00344687;
+      rise_capacitance : 0.00344472;
+      fall_capacitance : 0.00344687;
       internal_power () {
         related_pg_pin : VDD;
         rise_power (passive) {
           index_1 ("0.02, 0.2, 0.5, 1.2");
-          values ("0.039453, 0.0383575, 0.0396215, 0.0449859");
+          values ("0.0186091, 0.0180664, 0.0201936, 0.0267091");
         }
         fall_power (passive) {
           index_1 ("0.02, 0.2, 0.5, 1.2");
-          values ("0.039121, 0.0384836, 0.0399602, 0.0455746");
+          values ("0.0249018, 0.0252014, 0.0275096, 0.0341847");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
         rise_constraint (scalar) {
-          values ("0.174738");
+          values ("0.122145");
         }
         fall_constraint (scalar) {
-          values ("0.168144");
+          values ("0.13125");
         }
       }
     }
@@ -400,18 +400,18 @@ library (ivlsreg_fast_1p32V_3p60V_m40C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.0159776;
-      rise_capacitance : 0.0159776;
-      fall_capacitance : 0.015966;
+      capacitance : 0.016303;
+      rise_capacitance : 0.016303;
+      fall_capacitance : 0.0162884;
       internal_power () {
         related_pg_pin : VDD;
         rise_power (passive) {
           index_1 ("0.02, 0.2, 1.2");
-          values ("0.00306531, 0.00297779, 0.00831894");
+          values ("0.0111438, 0.0103979, 0.0150627");
         }
         fall_power (passive) {
           index_1 ("0.02, 0.2, 1.2");
-          values ("0.0214609, 0.0213405, 0.0273952");
+          values ("0.0382583, 0.0374322, 0.0431437");
         }
       }
       timing () {
@@ -419,7 +419,7 @@ library (ivlsreg_fast_1p32V_3p60V_m40C) {
         timing_type : recovery_rising;
         rise_constraint (constraint) {
           index_1 ("0.04, 0.3, 1.2");
-          values ("0.0718988, 0.0856456, 0.147923");
+          values ("0.09643, 0.134985, 0.231139");
         }
       }
       timing () {
@@ -427,14 +427,14 @@ library (ivlsreg_fast_1p32V_3p60V_m40C) {
         timing_type : removal_rising;
         rise_constraint (constraint) {
           index_1 ("0.04, 0.3, 1.2");
-          values ("-0.0686019, -0.0843583, -0.142635");
+          values ("-0.0932157, -0.127771, -0.226902");
         }
       }
       timing () {
         related_pin : "RESET_B";
         timing_type : min_pulse_width;
         fall_constraint (scalar) {
-          values ("0.12858");
+          values ("0.135002");
         }
       }
     }
@@ -451,44 +451,44 @@ library (ivlsreg_fast_1p32V_3p60V_m40C) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.246596, 0.252881, 0.26545, 0.291553, 0.352385", \
-            "0.270117, 0.276398, 0.288959, 0.315063, 0.375912", \
-            "0.31716, 0.323432, 0.335977, 0.362082, 0.422965", \
-            "0.395666, 0.401868, 0.414272, 0.440301, 0.501144", \
-            "0.51296, 0.518905, 0.530796, 0.556573, 0.617244" \
+            "0.127125, 0.133893, 0.147427, 0.173755, 0.230932", \
+            "0.148982, 0.15575, 0.169286, 0.195613, 0.252785", \
+            "0.192696, 0.199465, 0.213002, 0.239329, 0.296491", \
+            "0.255517, 0.262286, 0.275824, 0.302143, 0.359303", \
+            "0.344037, 0.35082, 0.364387, 0.390702, 0.44783" \
           );
         }
         rise_transition (delay) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.023594, 0.0307791, 0.0451492, 0.0791625, 0.165393", \
-            "0.0236036, 0.0307925, 0.0451704, 0.0791652, 0.165402", \
-            "0.0236227, 0.0308194, 0.0452129, 0.0791705, 0.165421", \
-            "0.0237625, 0.0309474, 0.0453172, 0.0792124, 0.165387", \
-            "0.0241908, 0.0313548, 0.0456827, 0.0794003, 0.165475" \
+            "0.0175942, 0.0239514, 0.0366656, 0.0695498, 0.148812", \
+            "0.017578, 0.0239387, 0.03666, 0.0695498, 0.148904", \
+            "0.0175455, 0.0239133, 0.0366489, 0.0695499, 0.149086", \
+            "0.017571, 0.0239204, 0.0366193, 0.0695599, 0.148791", \
+            "0.0177269, 0.0240501, 0.0366966, 0.0695858, 0.149004" \
           );
         }
         cell_fall (delay) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.26545, 0.271442, 0.283426, 0.306881, 0.358527", \
-            "0.288319, 0.294312, 0.306297, 0.329754, 0.381396", \
-            "0.334057, 0.340051, 0.352039, 0.3755, 0.427134", \
-            "0.411734, 0.417715, 0.429678, 0.453129, 0.504801", \
-            "0.526301, 0.53227, 0.544208, 0.567621, 0.619235" \
+            "0.11546, 0.122923, 0.13785, 0.163888, 0.213598", \
+            "0.137286, 0.14475, 0.159676, 0.185711, 0.235425", \
+            "0.180938, 0.188402, 0.203329, 0.229358, 0.279079", \
+            "0.244799, 0.252374, 0.267526, 0.293736, 0.343557", \
+            "0.335704, 0.343737, 0.359803, 0.386768, 0.436999" \
           );
         }
         fall_transition (delay) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.019349, 0.0253276, 0.0372849, 0.0647997, 0.133059", \
-            "0.0193508, 0.0253294, 0.0372865, 0.0648205, 0.133042", \
-            "0.0193545, 0.0253329, 0.0372898, 0.0648621, 0.13301", \
-            "0.0193544, 0.0253309, 0.0372838, 0.0649171, 0.133193", \
-            "0.0194024, 0.0253949, 0.0373798, 0.0649059, 0.133024" \
+            "0.0202564, 0.0261883, 0.0380522, 0.0638792, 0.119781", \
+            "0.0203109, 0.0262367, 0.0380883, 0.0638947, 0.119784", \
+            "0.0204201, 0.0263336, 0.0381606, 0.0639257, 0.119788", \
+            "0.0213994, 0.027263, 0.0389901, 0.0644731, 0.120009", \
+            "0.0245087, 0.0302574, 0.0417549, 0.0664485, 0.120889" \
           );
         }
       }
@@ -500,22 +500,22 @@ library (ivlsreg_fast_1p32V_3p60V_m40C) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.0641221, 0.0714358, 0.0860633, 0.112808, 0.166466", \
-            "0.0864912, 0.0939946, 0.109001, 0.135898, 0.18948", \
-            "0.131229, 0.139112, 0.154878, 0.182078, 0.235507", \
-            "0.194973, 0.204788, 0.224418, 0.255208, 0.308687", \
-            "0.285195, 0.297581, 0.322353, 0.3587, 0.411905" \
+            "0.127942, 0.133657, 0.145087, 0.166396, 0.211417", \
+            "0.150519, 0.15623, 0.167651, 0.188951, 0.233944", \
+            "0.195673, 0.201375, 0.212778, 0.23406, 0.278998", \
+            "0.272375, 0.278441, 0.290572, 0.3125, 0.357761", \
+            "0.363605, 0.370189, 0.383356, 0.406363, 0.452307" \
           );
         }
         fall_transition (delay) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.018276, 0.0245694, 0.0371563, 0.0660643, 0.132852", \
-            "0.020043, 0.0261527, 0.0383721, 0.0665426, 0.132873", \
-            "0.0235771, 0.0293193, 0.0408037, 0.0674992, 0.132916", \
-            "0.0349657, 0.0410538, 0.05323, 0.075845, 0.135231", \
-            "0.0523638, 0.0592062, 0.0728911, 0.089392, 0.139094" \
+            "0.0146698, 0.019504, 0.0291724, 0.0534089, 0.11076", \
+            "0.0145762, 0.0194215, 0.029112, 0.053375, 0.110751", \
+            "0.0143891, 0.0192564, 0.0289912, 0.053307, 0.110734", \
+            "0.0159447, 0.020847, 0.0306517, 0.0546657, 0.111336", \
+            "0.0180029, 0.0230751, 0.0332195, 0.0570151, 0.112841" \
           );
         }
       }
@@ -526,22 +526,22 @@ library (ivlsreg_fast_1p32V_3p60V_m40C) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.0104604, 0.0103996, 0.0102781, 0.0103943, 0.0105406", \
-            "0.0104624, 0.0104006, 0.0102771, 0.0103916, 0.0105374", \
-            "0.0104663, 0.0104026, 0.0102752, 0.0103861, 0.0105311", \
-            "0.0105358, 0.0104564, 0.0102974, 0.0103779, 0.0105163", \
-            "0.0108206, 0.0107008, 0.0104612, 0.0104925, 0.0105916" \
+            "0.0100161, 0.0100455, 0.0101043, 0.010221, 0.0103438", \
+            "0.0100945, 0.0101242, 0.0101835, 0.0103011, 0.0104241", \
+            "0.0102514, 0.0102816, 0.010342, 0.0104613, 0.0105846", \
+            "0.010368, 0.0103988, 0.0104604, 0.0105779, 0.0106933", \
+            "0.0105411, 0.01057, 0.0106279, 0.0107421, 0.0108545" \
           );
         }
         fall_power (energy) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.0106662, 0.0106618, 0.010653, 0.0107347, 0.0108436", \
-            "0.0106733, 0.0106691, 0.0106607, 0.0107431, 0.0108527", \
-            "0.0106874, 0.0106836, 0.0106759, 0.0107601, 0.0108709", \
-            "0.0107946, 0.0107927, 0.0107889, 0.0108709, 0.0109828", \
-            "0.0110149, 0.0110108, 0.0110024, 0.0110889, 0.0111935" \
+            "0.0096146, 0.0096273, 0.00965269, 0.00981964, 0.00996614", \
+            "0.00964825, 0.0096591, 0.00968082, 0.00984521, 0.00999308", \
+            "0.00971554, 0.00972272, 0.00973707, 0.00989637, 0.010047", \
+            "0.00974204, 0.00973378, 0.00971727, 0.00985456, 0.010001", \
+            "0.00991819, 0.00987358, 0.00978438, 0.00988237, 0.0100309" \
           );
         }
       }
@@ -559,44 +559,44 @@ library (ivlsreg_fast_1p32V_3p60V_m40C) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.24812, 0.25426, 0.266539, 0.292545, 0.353371", \
-            "0.27164, 0.277776, 0.290047, 0.316058, 0.376888", \
-            "0.318681, 0.324809, 0.337064, 0.363085, 0.423922", \
-            "0.397192, 0.403257, 0.415386, 0.441333, 0.502151", \
-            "0.514578, 0.520387, 0.532003, 0.557695, 0.618351" \
+            "0.127123, 0.133891, 0.147426, 0.173756, 0.230934", \
+            "0.14898, 0.155748, 0.169285, 0.195614, 0.252786", \
+            "0.192693, 0.199463, 0.213001, 0.23933, 0.296492", \
+            "0.255514, 0.262284, 0.275823, 0.302143, 0.359304", \
+            "0.344035, 0.350818, 0.364385, 0.390701, 0.447831" \
           );
         }
         rise_transition (delay) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.0240737, 0.0312316, 0.0455474, 0.0795347, 0.165797", \
-            "0.0240835, 0.0312381, 0.0455474, 0.0795534, 0.165813", \
-            "0.0241031, 0.0312511, 0.0455473, 0.0795907, 0.165845", \
-            "0.0242405, 0.0313803, 0.0456601, 0.0796137, 0.165835", \
-            "0.0246284, 0.0317688, 0.0460496, 0.0798383, 0.165937" \
+            "0.0175953, 0.0239528, 0.0366677, 0.0695519, 0.148814", \
+            "0.0175789, 0.02394, 0.0366621, 0.0695519, 0.148905", \
+            "0.0175461, 0.0239144, 0.036651, 0.069552, 0.149087", \
+            "0.0175716, 0.0239214, 0.0366212, 0.0695619, 0.148792", \
+            "0.0177271, 0.0240508, 0.0366981, 0.0695875, 0.149005" \
           );
         }
         cell_fall (delay) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.266393, 0.272256, 0.28398, 0.307328, 0.358926", \
-            "0.289264, 0.295127, 0.306852, 0.330203, 0.381801", \
-            "0.335005, 0.340869, 0.352596, 0.375953, 0.427549", \
-            "0.412685, 0.41854, 0.430249, 0.453598, 0.505219", \
-            "0.527285, 0.533127, 0.544811, 0.568115, 0.619696" \
+            "0.115469, 0.122932, 0.137858, 0.163897, 0.213606", \
+            "0.137293, 0.144757, 0.159683, 0.185718, 0.235432", \
+            "0.180942, 0.188406, 0.203332, 0.229362, 0.279083", \
+            "0.2448, 0.252376, 0.267528, 0.293738, 0.34356", \
+            "0.335705, 0.343738, 0.359804, 0.386769, 0.437001" \
           );
         }
         fall_transition (delay) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.0196829, 0.0256416, 0.0375589, 0.0650969, 0.133311", \
-            "0.019689, 0.0256459, 0.0375596, 0.0650962, 0.133293", \
-            "0.0197012, 0.0256544, 0.0375609, 0.0650949, 0.133258", \
-            "0.0197151, 0.025668, 0.0375739, 0.0651826, 0.133462", \
-            "0.0197595, 0.0257224, 0.0376483, 0.0651904, 0.133268" \
+            "0.0202559, 0.0261879, 0.0380518, 0.0638789, 0.119782", \
+            "0.0203106, 0.0262364, 0.038088, 0.0638945, 0.119784", \
+            "0.02042, 0.0263335, 0.0381605, 0.0639255, 0.119789", \
+            "0.0213994, 0.0272629, 0.03899, 0.0644733, 0.12001", \
+            "0.0245081, 0.0302568, 0.0417544, 0.0664486, 0.12089" \
           );
         }
       }
@@ -608,22 +608,22 @@ library (ivlsreg_fast_1p32V_3p60V_m40C) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.0646093, 0.0717927, 0.0861596, 0.11279, 0.166446", \
-            "0.0869646, 0.0943366, 0.109081, 0.135867, 0.189449", \
-            "0.131675, 0.139424, 0.154922, 0.182021, 0.235456", \
-            "0.195371, 0.205028, 0.224343, 0.254998, 0.308527", \
-            "0.285439, 0.297663, 0.322112, 0.358317, 0.411641" \
+            "0.128539, 0.134255, 0.145685, 0.166993, 0.212011", \
+            "0.151093, 0.156804, 0.168226, 0.189525, 0.234516", \
+            "0.1962, 0.201902, 0.213307, 0.234588, 0.279525", \
+            "0.273001, 0.279062, 0.291185, 0.313111, 0.35837", \
+            "0.36437, 0.370948, 0.384105, 0.407109, 0.453051" \
           );
         }
         fall_transition (delay) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.0186307, 0.0248964, 0.0374278, 0.0663771, 0.133259", \
-            "0.0203807, 0.026465, 0.0386337, 0.0668542, 0.133279", \
-            "0.0238807, 0.0296023, 0.0410455, 0.0678084, 0.133319", \
-            "0.0351326, 0.0411955, 0.0533213, 0.0760782, 0.135638", \
-            "0.05229, 0.0591239, 0.0727918, 0.0895593, 0.139518" \
+            "0.0146584, 0.0194977, 0.0291764, 0.053421, 0.110783", \
+            "0.0145705, 0.0194193, 0.0291169, 0.0533856, 0.110771", \
+            "0.0143946, 0.0192624, 0.0289979, 0.0533149, 0.110746", \
+            "0.0159193, 0.0208313, 0.0306554, 0.0546633, 0.11134", \
+            "0.0179905, 0.023058, 0.033193, 0.0569973, 0.112827" \
           );
         }
       }
@@ -634,22 +634,22 @@ library (ivlsreg_fast_1p32V_3p60V_m40C) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.0104604, 0.0103996, 0.0102781, 0.0103943, 0.0105406", \
-            "0.0104624, 0.0104006, 0.0102771, 0.0103916, 0.0105374", \
-            "0.0104663, 0.0104026, 0.0102752, 0.0103861, 0.0105311", \
-            "0.0105358, 0.0104564, 0.0102974, 0.0103779, 0.0105163", \
-            "0.0108206, 0.0107008, 0.0104612, 0.0104925, 0.0105916" \
+            "0.0100161, 0.0100455, 0.0101043, 0.010221, 0.0103438", \
+            "0.0100945, 0.0101242, 0.0101835, 0.0103011, 0.0104241", \
+            "0.0102514, 0.0102816, 0.010342, 0.0104613, 0.0105846", \
+            "0.010368, 0.0103988, 0.0104604, 0.0105779, 0.0106933", \
+            "0.0105411, 0.01057, 0.0106279, 0.0107421, 0.0108545" \
           );
         }
         fall_power (energy) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.0106662, 0.0106618, 0.010653, 0.0107347, 0.0108436", \
-            "0.0106733, 0.0106691, 0.0106607, 0.0107431, 0.0108527", \
-            "0.0106874, 0.0106836, 0.0106759, 0.0107601, 0.0108709", \
-            "0.0107946, 0.0107927, 0.0107889, 0.0108709, 0.0109828", \
-            "0.0110149, 0.0110108, 0.0110024, 0.0110889, 0.0111935" \
+            "0.0096146, 0.0096273, 0.00965269, 0.00981964, 0.00996614", \
+            "0.00964825, 0.0096591, 0.00968082, 0.00984521, 0.00999308", \
+            "0.00971554, 0.00972272, 0.00973707, 0.00989637, 0.010047", \
+            "0.00974204, 0.00973378, 0.00971727, 0.00985456, 0.010001", \
+            "0.00991819, 0.00987358, 0.00978438, 0.00988237, 0.0100309" \
           );
         }
       }
@@ -667,44 +667,44 @@ library (ivlsreg_fast_1p32V_3p60V_m40C) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.196092, 0.205274, 0.223638, 0.256458, 0.323139", \
-            "0.218944, 0.228125, 0.246488, 0.279319, 0.346004", \
-            "0.264649, 0.273828, 0.292188, 0.325042, 0.391733", \
-            "0.34211, 0.3513, 0.36968, 0.402581, 0.46929", \
-            "0.456142, 0.46538, 0.483857, 0.516842, 0.583566" \
+            "0.18038, 0.186718, 0.199394, 0.224917, 0.285253", \
+            "0.202183, 0.20852, 0.221193, 0.246714, 0.307047", \
+            "0.245789, 0.252123, 0.26479, 0.290308, 0.350637", \
+            "0.310176, 0.316472, 0.329063, 0.354517, 0.414759", \
+            "0.403736, 0.40987, 0.422137, 0.447323, 0.507423" \
           );
         }
         rise_transition (delay) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.023518, 0.0311941, 0.0465464, 0.083651, 0.168765", \
-            "0.0235127, 0.031191, 0.0465476, 0.083652, 0.168751", \
-            "0.0235023, 0.0311848, 0.04655, 0.0836538, 0.168724", \
-            "0.0235098, 0.0312077, 0.0466033, 0.0836846, 0.168918", \
-            "0.0237726, 0.0314521, 0.0468111, 0.0838886, 0.168843" \
+            "0.0190213, 0.0258236, 0.0394282, 0.0736529, 0.161016", \
+            "0.0190309, 0.0258291, 0.0394253, 0.0736526, 0.161015", \
+            "0.0190501, 0.0258399, 0.0394195, 0.073652, 0.161015", \
+            "0.0191267, 0.0259157, 0.0394937, 0.0736896, 0.160997", \
+            "0.0194416, 0.0262209, 0.0397793, 0.0738071, 0.161046" \
           );
         }
         cell_fall (delay) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.161792, 0.172503, 0.193926, 0.230299, 0.29734", \
-            "0.185317, 0.196036, 0.217474, 0.253863, 0.320919", \
-            "0.232367, 0.243102, 0.264571, 0.30099, 0.368077", \
-            "0.310721, 0.321596, 0.343345, 0.379938, 0.44702", \
-            "0.426109, 0.437534, 0.460384, 0.49778, 0.565153" \
+            "0.185531, 0.192203, 0.205546, 0.230151, 0.282467", \
+            "0.207405, 0.214077, 0.22742, 0.252025, 0.304333", \
+            "0.251152, 0.257824, 0.271168, 0.295773, 0.348065", \
+            "0.314048, 0.320717, 0.334055, 0.358658, 0.410973", \
+            "0.402748, 0.409404, 0.422716, 0.447312, 0.499594" \
           );
         }
         fall_transition (delay) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.0285933, 0.0368266, 0.0532931, 0.0874848, 0.154948", \
-            "0.028654, 0.0368842, 0.0533446, 0.0875203, 0.154997", \
-            "0.0287753, 0.0369994, 0.0534475, 0.0875915, 0.155095", \
-            "0.0299947, 0.0381494, 0.0544587, 0.0881662, 0.155183", \
-            "0.0340848, 0.0420494, 0.0579787, 0.0905464, 0.156142" \
+            "0.0178935, 0.0237692, 0.0355208, 0.0627945, 0.130968", \
+            "0.0178926, 0.0237687, 0.0355208, 0.0628063, 0.130944", \
+            "0.017891, 0.0237676, 0.0355207, 0.0628299, 0.130896", \
+            "0.0179013, 0.0237738, 0.0355187, 0.0628438, 0.130718", \
+            "0.0178978, 0.02378, 0.0355443, 0.0628413, 0.130846" \
           );
         }
       }
@@ -716,22 +716,22 @@ library (ivlsreg_fast_1p32V_3p60V_m40C) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.140351, 0.149086, 0.166555, 0.197442, 0.260815", \
-            "0.162319, 0.171047, 0.188502, 0.219406, 0.282782", \
-            "0.206256, 0.21497, 0.232397, 0.263334, 0.326715", \
-            "0.279209, 0.285277, 0.297412, 0.328383, 0.39144", \
-            "0.388385, 0.392044, 0.399362, 0.420822, 0.482613" \
+            "0.178623, 0.185327, 0.198736, 0.22565, 0.286881", \
+            "0.201122, 0.207824, 0.221228, 0.248144, 0.309376", \
+            "0.24612, 0.252817, 0.266211, 0.293132, 0.354366", \
+            "0.324776, 0.331314, 0.344391, 0.370961, 0.43179", \
+            "0.419948, 0.426357, 0.439175, 0.465405, 0.526145" \
           );
         }
         rise_transition (delay) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.020961, 0.0285355, 0.0436846, 0.0785614, 0.164026", \
-            "0.0210118, 0.0285842, 0.0437289, 0.0785833, 0.164034", \
-            "0.0211133, 0.0286814, 0.0438175, 0.0786271, 0.164049", \
-            "0.0212437, 0.0288874, 0.0441748, 0.0784317, 0.163324", \
-            "0.0238498, 0.0311, 0.0456003, 0.0780903, 0.163901" \
+            "0.0168163, 0.0237339, 0.0375691, 0.0729593, 0.160913", \
+            "0.0168085, 0.0237293, 0.0375709, 0.0729536, 0.160907", \
+            "0.0167928, 0.02372, 0.0375744, 0.072942, 0.160896", \
+            "0.0169867, 0.0238567, 0.0375965, 0.0727243, 0.160596", \
+            "0.0175442, 0.0243943, 0.0380945, 0.072995, 0.160653" \
           );
         }
       }
@@ -742,22 +742,22 @@ library (ivlsreg_fast_1p32V_3p60V_m40C) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.0106662, 0.0106618, 0.010653, 0.0107347, 0.0108436", \
-            "0.0106733, 0.0106691, 0.0106607, 0.0107431, 0.0108527", \
-            "0.0106874, 0.0106836, 0.0106759, 0.0107601, 0.0108709", \
-            "0.0107946, 0.0107927, 0.0107889, 0.0108709, 0.0109828", \
-            "0.0110149, 0.0110108, 0.0110024, 0.0110889, 0.0111935" \
+            "0.0096146, 0.0096273, 0.00965269, 0.00981964, 0.00996614", \
+            "0.00964825, 0.0096591, 0.00968082, 0.00984521, 0.00999308", \
+            "0.00971554, 0.00972272, 0.00973707, 0.00989637, 0.010047", \
+            "0.00974204, 0.00973378, 0.00971727, 0.00985456, 0.010001", \
+            "0.00991819, 0.00987358, 0.00978438, 0.00988237, 0.0100309" \
           );
         }
         fall_power (energy) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.0104604, 0.0103996, 0.0102781, 0.0103943, 0.0105406", \
-            "0.0104624, 0.0104006, 0.0102771, 0.0103916, 0.0105374", \
-            "0.0104663, 0.0104026, 0.0102752, 0.0103861, 0.0105311", \
-            "0.0105358, 0.0104564, 0.0102974, 0.0103779, 0.0105163", \
-            "0.0108206, 0.0107008, 0.0104612, 0.0104925, 0.0105916" \
+            "0.0100161, 0.0100455, 0.0101043, 0.010221, 0.0103438", \
+            "0.0100945, 0.0101242, 0.0101835, 0.0103011, 0.0104241", \
+            "0.0102514, 0.0102816, 0.010342, 0.0104613, 0.0105846", \
+            "0.010368, 0.0103988, 0.0104604, 0.0105779, 0.0106933", \
+            "0.0105411, 0.01057, 0.0106279, 0.0107421, 0.0108545" \
           );
         }
       }
@@ -775,44 +775,44 @@ library (ivlsreg_fast_1p32V_3p60V_m40C) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.196374, 0.205587, 0.224014, 0.256917, 0.323661", \
-            "0.219226, 0.228439, 0.246865, 0.27978, 0.346527", \
-            "0.264932, 0.274144, 0.292568, 0.325505, 0.392259", \
-            "0.342405, 0.351628, 0.370074, 0.403058, 0.469832", \
-            "0.45647, 0.46574, 0.484282, 0.51735, 0.584139" \
+            "0.180387, 0.186725, 0.199401, 0.224925, 0.28526", \
+            "0.202189, 0.208525, 0.221198, 0.24672, 0.307054", \
+            "0.245792, 0.252125, 0.264793, 0.290311, 0.35064", \
+            "0.310177, 0.316473, 0.329064, 0.354519, 0.41476", \
+            "0.403736, 0.40987, 0.422137, 0.447323, 0.507424" \
           );
         }
         rise_transition (delay) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.0235876, 0.0312711, 0.0466381, 0.0837838, 0.168825", \
-            "0.0235773, 0.031265, 0.0466404, 0.0837893, 0.16881", \
-            "0.0235567, 0.0312528, 0.0466451, 0.0838003, 0.16878", \
-            "0.0235639, 0.0312784, 0.0467075, 0.0838235, 0.168991", \
-            "0.0238269, 0.0315365, 0.0469556, 0.0840176, 0.168898" \
+            "0.0190215, 0.0258238, 0.0394283, 0.0736527, 0.161016", \
+            "0.0190311, 0.0258292, 0.0394254, 0.0736524, 0.161016", \
+            "0.0190503, 0.02584, 0.0394194, 0.0736519, 0.161015", \
+            "0.019127, 0.0259159, 0.0394937, 0.0736895, 0.160997", \
+            "0.0194418, 0.026221, 0.0397793, 0.0738071, 0.161046" \
           );
         }
         cell_fall (delay) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.162549, 0.173319, 0.194859, 0.231409, 0.298627", \
-            "0.186075, 0.196852, 0.218406, 0.254971, 0.322204", \
-            "0.233128, 0.243919, 0.265501, 0.302096, 0.369357", \
-            "0.311523, 0.322449, 0.344303, 0.381065, 0.44832", \
-            "0.427046, 0.438514, 0.461449, 0.499006, 0.566541" \
+            "0.185532, 0.192204, 0.205547, 0.230153, 0.282468", \
+            "0.207406, 0.214078, 0.227421, 0.252026, 0.304334", \
+            "0.251153, 0.257825, 0.271169, 0.295774, 0.348066", \
+            "0.314049, 0.320718, 0.334056, 0.358659, 0.410973", \
+            "0.402748, 0.409404, 0.422716, 0.447312, 0.499594" \
           );
         }
         fall_transition (delay) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.0287363, 0.0370139, 0.053569, 0.0878264, 0.155165", \
-            "0.0287902, 0.0370652, 0.0536154, 0.087866, 0.155224", \
-            "0.0288978, 0.0371679, 0.0537081, 0.0879451, 0.155343", \
-            "0.0301414, 0.0383154, 0.0546636, 0.0885072, 0.15551", \
-            "0.0341859, 0.0421865, 0.0581876, 0.0908736, 0.156373" \
+            "0.0178939, 0.0237697, 0.0355212, 0.0627946, 0.130968", \
+            "0.0178931, 0.0237691, 0.0355211, 0.0628064, 0.130944", \
+            "0.0178915, 0.023768, 0.035521, 0.06283, 0.130896", \
+            "0.0179017, 0.0237742, 0.0355191, 0.0628439, 0.130719", \
+            "0.0178982, 0.0237804, 0.0355446, 0.0628415, 0.130846" \
           );
         }
       }
@@ -824,22 +824,22 @@ library (ivlsreg_fast_1p32V_3p60V_m40C) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.140601, 0.149364, 0.16689, 0.197836, 0.261238", \
-            "0.162577, 0.171334, 0.188848, 0.21981, 0.283215", \
-            "0.20653, 0.215275, 0.232764, 0.263758, 0.327168", \
-            "0.278368, 0.284858, 0.297838, 0.328841, 0.391909", \
-            "0.386894, 0.390854, 0.398773, 0.420751, 0.483179" \
+            "0.17922, 0.185924, 0.199332, 0.226247, 0.287479", \
+            "0.201698, 0.2084, 0.221803, 0.24872, 0.309951", \
+            "0.246653, 0.253351, 0.266745, 0.293667, 0.354897", \
+            "0.325376, 0.331916, 0.344997, 0.371576, 0.432403", \
+            "0.420691, 0.4271, 0.439918, 0.466153, 0.526885" \
           );
         }
         rise_transition (delay) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.0210363, 0.0286226, 0.0437953, 0.0786242, 0.16408", \
-            "0.0210835, 0.0286639, 0.0438248, 0.078651, 0.164087", \
-            "0.0211779, 0.0287466, 0.0438839, 0.0787046, 0.164101", \
-            "0.0213007, 0.02895, 0.0442487, 0.0784861, 0.16332", \
-            "0.0239451, 0.0311533, 0.0455698, 0.0781351, 0.163915" \
+            "0.0167976, 0.0237329, 0.0376035, 0.0729451, 0.160901", \
+            "0.0167931, 0.0237275, 0.0375963, 0.0729396, 0.160903", \
+            "0.0167842, 0.0237168, 0.0375819, 0.0729287, 0.160905", \
+            "0.0170004, 0.0238747, 0.0376235, 0.0727295, 0.160594", \
+            "0.0175315, 0.0243814, 0.0380814, 0.0729804, 0.160659" \
           );
         }
       }
@@ -850,22 +850,22 @@ library (ivlsreg_fast_1p32V_3p60V_m40C) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.0106662, 0.0106618, 0.010653, 0.0107347, 0.0108436", \
-            "0.0106733, 0.0106691, 0.0106607, 0.0107431, 0.0108527", \
-            "0.0106874, 0.0106836, 0.0106759, 0.0107601, 0.0108709", \
-            "0.0107946, 0.0107927, 0.0107889, 0.0108709, 0.0109828", \
-            "0.0110149, 0.0110108, 0.0110024, 0.0110889, 0.0111935" \
+            "0.0096146, 0.0096273, 0.00965269, 0.00981964, 0.00996614", \
+            "0.00964825, 0.0096591, 0.00968082, 0.00984521, 0.00999308", \
+            "0.00971554, 0.00972272, 0.00973707, 0.00989637, 0.010047", \
+            "0.00974204, 0.00973378, 0.00971727, 0.00985456, 0.010001", \
+            "0.00991819, 0.00987358, 0.00978438, 0.00988237, 0.0100309" \
           );
         }
         fall_power (energy) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.0104604, 0.0103996, 0.0102781, 0.0103943, 0.0105406", \
-            "0.0104624, 0.0104006, 0.0102771, 0.0103916, 0.0105374", \
-            "0.0104663, 0.0104026, 0.0102752, 0.0103861, 0.0105311", \
-            "0.0105358, 0.0104564, 0.0102974, 0.0103779, 0.0105163", \
-            "0.0108206, 0.0107008, 0.0104612, 0.0104925, 0.0105916" \
+            "0.0100161, 0.0100455, 0.0101043, 0.010221, 0.0103438", \
+            "0.0100945, 0.0101242, 0.0101835, 0.0103011, 0.0104241", \
+            "0.0102514, 0.0102816, 0.010342, 0.0104613, 0.0105846", \
+            "0.010368, 0.0103988, 0.0104604, 0.0105779, 0.0106933", \
+            "0.0105411, 0.01057, 0.0106279, 0.0107421, 0.0108545" \
           );
         }
       }

@@ -200,7 +200,7 @@ library (ivlsreg_slow_1p08V_3p00V_125C) {
     }
   }
   cell (ivdfrbp2_1) {
-    area : 92.5344;
+    area : 105.235;
     pg_pin (VDD) {
       voltage_name : VDD;
       pg_type : primary_power;
@@ -212,64 +212,64 @@ library (ivlsreg_slow_1p08V_3p00V_125C) {
     leakage_power () {
       when : "!D0&!D1&!CLK&!RESET_B&!Q0&!Q1&Q_N0&Q_N1";
       related_pg_pin : VDD;
-      value : 2637.69;
+      value : 3048.59;
     }
     leakage_power () {
       when : "D0&D1&!CLK&!RESET_B&!Q0&!Q1&Q_N0&Q_N1";
       related_pg_pin : VDD;
-      value : 2708.95;
+      value : 3119.85;
     }
     leakage_power () {
       when : "!D0&!D1&CLK&!RESET_B&!Q0&!Q1&Q_N0&Q_N1";
       related_pg_pin : VDD;
-      value : 2488.85;
+      value : 3100.87;
     }
     leakage_power () {
       when : "D0&D1&CLK&!RESET_B&!Q0&!Q1&Q_N0&Q_N1";
       related_pg_pin : VDD;
-      value : 2560.1;
+      value : 3172.13;
     }
     leakage_power () {
       when : "!D0&!D1&!CLK&RESET_B&!Q0&!Q1&Q_N0&Q_N1";
       related_pg_pin : VDD;
-      value : 2821.97;
+      value : 3185.42;
     }
     leakage_power () {
       when : "!D0&!D1&!CLK&RESET_B&Q0&Q1&!Q_N0&!Q_N1";
       related_pg_pin : VDD;
-      value : 3428.7;
+      value : 4084.09;
     }
     leakage_power () {
       when : "D0&D1&!CLK&RESET_B&!Q0&!Q1&Q_N0&Q_N1";
       related_pg_pin : VDD;
-      value : 4077.18;
+      value : 5216.06;
     }
     leakage_power () {
       when : "D0&D1&!CLK&RESET_B&Q0&Q1&!Q_N0&!Q_N1";
       related_pg_pin : VDD;
-      value : 3962.37;
+      value : 5068.29;
     }
     leakage_power () {
       when : "!D0&!D1&CLK&RESET_B&!Q0&!Q1&Q_N0&Q_N1";
       related_pg_pin : VDD;
-      value : 2748.49;
+      value : 3236.8;
     }
     leakage_power () {
       when : "!D0&!D1&CLK&RESET_B&Q0&Q1&!Q_N0&!Q_N1";
       related_pg_pin : VDD;
-      value : 3761.16;
+      value : 4740.04;
     }
     leakage_power () {
       when : "D0&D1&CLK&RESET_B&!Q0&!Q1&Q_N0&Q_N1";
       related_pg_pin : VDD;
-      value : 3744.66;
+      value : 4071.04;
     }
     leakage_power () {
       when : "D0&D1&CLK&RESET_B&Q0&Q1&!Q_N0&!Q_N1";
       related_pg_pin : VDD;
-      value : 4035.83;
+      value : 5122.84;
     }
-    cell_leakage_power : 3248;
+    cell_leakage_power : 3930.5;
     ff (IQ0, IQN0) {
       clocked_on : "CLK";
       next_state : "D0";
@@ -284,18 +284,18 @@ library (ivlsreg_slow_1p08V_3p00V_125C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00179971;
-      rise_capacitance : 0.00179895;
-      fall_capacitance : 0.00179971;
+      capacitance : 0.00201249;
+      rise_capacitance : 0.00201249;
+      fall_capacitance : 0.00200997;
       internal_power () {
         related_pg_pin : VDD;
         rise_power (passive) {
           index_1 ("0.02, 0.2, 1.2");
-          values ("0.00364329, 0.0035718, 0.00387148");
+          values ("0.00818567, 0.00800536, 0.00820745");
         }
         fall_power (passive) {
           index_1 ("0.02, 0.2, 1.2");
-          values ("0.00574833, 0.00561621, 0.00588382");
+          values ("0.009994, 0.00983703, 0.0100261");
         }
       }
       timing () {
@@ -303,11 +303,11 @@ library (ivlsreg_slow_1p08V_3p00V_125C) {
         timing_type : setup_rising;
         rise_constraint (constraint) {
           index_1 ("0.04, 0.3, 1.2");
-          values ("0.166737, 0.195898, 0.292362");
+          values ("0.217638, 0.269148, 0.446616");
         }
         fall_constraint (constraint) {
           index_1 ("0.04, 0.3, 1.2");
-          values ("0.00620943, 0.00620943, 0.0142094");
+          values ("0.210293, 0.20559, 0.296227");
         }
       }
       timing () {
@@ -315,11 +315,11 @@ library (ivlsreg_slow_1p08V_3p00V_125C) {
         timing_type : hold_rising;
         rise_constraint (constraint) {
           index_1 ("0.04, 0.3, 1.2");
-          values ("-0.129184, -0.146345, -0.228809");
+          values ("-0.217638, -0.265878, -0.440637");
         }
         fall_constraint (constraint) {
           index_1 ("0.04, 0.3, 1.2");
-          values ("0.0243475, 0.0323475, 0.0403475");
+          values ("-0.210293, -0.20559, -0.298227");
         }
       }
     }
@@ -327,18 +327,18 @@ library (ivlsreg_slow_1p08V_3p00V_125C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00193998;
-      rise_capacitance : 0.00193917;
-      fall_capacitance : 0.00193998;
+      capacitance : 0.00201556;
+      rise_capacitance : 0.00201556;
+      fall_capacitance : 0.00201303;
       internal_power () {
         related_pg_pin : VDD;
         rise_power (passive) {
           index_1 ("0.02, 0.2, 1.2");
-          values ("0.00364329, 0.0035718, 0.00387148");
+          values ("0.00818567, 0.00800536, 0.00820745");
         }
         fall_power (passive) {
           index_1 ("0.02, 0.2, 1.2");
-          values ("0.00574833, 0.00561621, 0.00588382");
+          values ("0.009994, 0.00983703, 0.0100261");
         }
       }
       timing () {
@@ -346,11 +346,11 @@ library (ivlsreg_slow_1p08V_3p00V_125C) {
         timing_type : setup_rising;
         rise_constraint (constraint) {
           index_1 ("0.04, 0.3, 1.2");
-          values ("0.167045, 0.196093, 0.292184");
+          values ("0.218122, 0.269662, 0.44838");
         }
         fall_constraint (constraint) {
           index_1 ("0.04, 0.3, 1.2");
-          values ("0.00582824, 0.00582824, 0.0113554");
+          values ("0.202084, 0.197997, 0.287047");
         }
       }
       timing () {
@@ -358,11 +358,11 @@ library (ivlsreg_slow_1p08V_3p00V_125C) {
         timing_type : hold_rising;
         rise_constraint (constraint) {
           index_1 ("0.04, 0.3, 1.2");
-          values ("-0.129431, -0.14648, -0.228571");
+          values ("-0.219231, -0.268083, -0.446801");
         }
         fall_constraint (constraint) {
           index_1 ("0.04, 0.3, 1.2");
-          values ("0.0267658, 0.0326559, 0.0470145");
+          values ("-0.202084, -0.197997, -0.287047");
         }
       }
     }
@@ -371,28 +371,28 @@ library (ivlsreg_slow_1p08V_3p00V_125C) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       clock : true;
-      capacitance : 0.00296315;
-      rise_capacitance : 0.00296315;
-      fall_capacitance : 0.00295761;
+      capacitance : 0.00323577;
+      rise_capacitance : 0.00323385;
+      fall_capacitance : 0.00323577;
       internal_power () {
         related_pg_pin : VDD;
         rise_power (passive) {
           index_1 ("0.02, 0.2, 0.5, 1.2");
-          values ("0.0263904, 0.0257694, 0.0253331, 0.0254105");
+          values ("0.0133654, 0.0117196, 0.0117086, 0.0122557");
         }
         fall_power (passive) {
           index_1 ("0.02, 0.2, 0.5, 1.2");
-          values ("0.0259835, 0.0255577, 0.0251383, 0.025178");
+          values ("0.0164339, 0.0161577, 0.0161783, 0.0166927");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
         rise_constraint (scalar) {
-          values ("0.391128");
+          values ("0.252871");
         }
         fall_constraint (scalar) {
-          values ("0.380381");
+          values ("0.327591");
         }
       }
     }
@@ -400,18 +400,18 @@ library (ivlsreg_slow_1p08V_3p00V_125C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.0153253;
-      rise_capacitance : 0.0153253;
-      fall_capacitance : 0.0153185;
+      capacitance : 0.0157597;
+      rise_capacitance : 0.0157597;
+      fall_capacitance : 0.0157591;
       internal_power () {
         related_pg_pin : VDD;
         rise_power (passive) {
           index_1 ("0.02, 0.2, 1.2");
-          values ("0.00252019, 0.00225923, 0.00235233");
+          values ("0.00791938, 0.00742832, 0.00703648");
         }
         fall_power (passive) {
           index_1 ("0.02, 0.2, 1.2");
-          values ("0.0141715, 0.0137898, 0.0139066");
+          values ("0.0253713, 0.0248126, 0.0244723");
         }
       }
       timing () {
@@ -419,7 +419,7 @@ library (ivlsreg_slow_1p08V_3p00V_125C) {
         timing_type : recovery_rising;
         rise_constraint (constraint) {
           index_1 ("0.04, 0.3, 1.2");
-          values ("0.190011, 0.209809, 0.316339");
+          values ("0.25682, 0.299657, 0.479338");
         }
       }
       timing () {
@@ -427,14 +427,14 @@ library (ivlsreg_slow_1p08V_3p00V_125C) {
         timing_type : removal_rising;
         rise_constraint (constraint) {
           index_1 ("0.04, 0.3, 1.2");
-          values ("-0.185937, -0.206821, -0.313351");
+          values ("-0.252989, -0.293826, -0.469507");
         }
       }
       timing () {
         related_pin : "RESET_B";
         timing_type : min_pulse_width;
         fall_constraint (scalar) {
-          values ("0.238344");
+          values ("0.256702");
         }
       }
     }
@@ -451,44 +451,44 @@ library (ivlsreg_slow_1p08V_3p00V_125C) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.619634, 0.634715, 0.664877, 0.726644, 0.87536", \
-            "0.647661, 0.662743, 0.692907, 0.754674, 0.903353", \
-            "0.703714, 0.718798, 0.748966, 0.810733, 0.959339", \
-            "0.835086, 0.850163, 0.880318, 0.94206, 1.09068", \
-            "1.06598, 1.08093, 1.11084, 1.17253, 1.32107" \
+            "0.31326, 0.329048, 0.360624, 0.424164, 0.564608", \
+            "0.340826, 0.356617, 0.3882, 0.451738, 0.59218", \
+            "0.395956, 0.411755, 0.443353, 0.506885, 0.647323", \
+            "0.518445, 0.534243, 0.56584, 0.629361, 0.769776", \
+            "0.709253, 0.725057, 0.756664, 0.82018, 0.960586" \
           );
         }
         rise_transition (delay) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.0572681, 0.0738499, 0.107014, 0.189283, 0.398609", \
-            "0.0572598, 0.0738457, 0.107017, 0.18929, 0.398616", \
-            "0.0572432, 0.0738373, 0.107025, 0.189303, 0.398631", \
-            "0.0573007, 0.0738689, 0.107005, 0.189356, 0.398631", \
-            "0.0575059, 0.0740646, 0.107182, 0.189433, 0.398642" \
+            "0.0409232, 0.0559824, 0.0861009, 0.16645, 0.359578", \
+            "0.0409274, 0.0559916, 0.0861199, 0.166466, 0.3596", \
+            "0.0409359, 0.0560099, 0.0861578, 0.166497, 0.359644", \
+            "0.0408563, 0.0559567, 0.0861573, 0.166443, 0.359741", \
+            "0.0408584, 0.0559483, 0.086128, 0.166431, 0.358972" \
           );
         }
         cell_fall (delay) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.665731, 0.680457, 0.709909, 0.767091, 0.89554", \
-            "0.692893, 0.70762, 0.737075, 0.794254, 0.922698", \
-            "0.747216, 0.761947, 0.791407, 0.848579, 0.977015", \
-            "0.876036, 0.890771, 0.920241, 0.977434, 1.10586", \
-            "1.10653, 1.12127, 1.15074, 1.20794, 1.33635" \
+            "0.281397, 0.299562, 0.335892, 0.399344, 0.522177", \
+            "0.308922, 0.327086, 0.363414, 0.426867, 0.549701", \
+            "0.363972, 0.382134, 0.418459, 0.481914, 0.604749", \
+            "0.486158, 0.504295, 0.540568, 0.60399, 0.726839", \
+            "0.679831, 0.698225, 0.735013, 0.798755, 0.921789" \
           );
         }
         fall_transition (delay) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.0472691, 0.0614117, 0.089697, 0.156636, 0.322417", \
-            "0.0472682, 0.0614138, 0.0897048, 0.156636, 0.322418", \
-            "0.0472665, 0.0614178, 0.0897205, 0.156636, 0.32242", \
-            "0.0473025, 0.0614408, 0.0897173, 0.156575, 0.322316", \
-            "0.0473401, 0.0614859, 0.0897776, 0.156584, 0.322315" \
+            "0.0507031, 0.0646618, 0.0925792, 0.154856, 0.289171", \
+            "0.0506975, 0.0646566, 0.092575, 0.15486, 0.289199", \
+            "0.0506863, 0.0646464, 0.0925665, 0.154867, 0.289254", \
+            "0.0507807, 0.0647242, 0.0926113, 0.154856, 0.289209", \
+            "0.0529552, 0.0666913, 0.0941637, 0.155765, 0.289323" \
           );
         }
       }
@@ -500,22 +500,22 @@ library (ivlsreg_slow_1p08V_3p00V_125C) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.152852, 0.170579, 0.206032, 0.272225, 0.406289", \
-            "0.180503, 0.198188, 0.233558, 0.299793, 0.433979", \
-            "0.235805, 0.253406, 0.288609, 0.354929, 0.48936", \
-            "0.363753, 0.382555, 0.420159, 0.486799, 0.620694", \
-            "0.558666, 0.583267, 0.632469, 0.708357, 0.841844" \
+            "0.323449, 0.33715, 0.36455, 0.416699, 0.528181", \
+            "0.350748, 0.36445, 0.391854, 0.443998, 0.555455", \
+            "0.405346, 0.41905, 0.44646, 0.498596, 0.610002", \
+            "0.535105, 0.548802, 0.576197, 0.628331, 0.739661", \
+            "0.776559, 0.790823, 0.819351, 0.872548, 0.984581" \
           );
         }
         fall_transition (delay) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.0452647, 0.0604658, 0.0908681, 0.161796, 0.32333", \
-            "0.0452959, 0.0605104, 0.0909394, 0.161896, 0.323399", \
-            "0.0453583, 0.0605995, 0.0910819, 0.162095, 0.323535", \
-            "0.0565215, 0.0700049, 0.0969716, 0.163784, 0.323133", \
-            "0.0886453, 0.102321, 0.129673, 0.184646, 0.328118" \
+            "0.0359292, 0.047356, 0.0702097, 0.128844, 0.267096", \
+            "0.0359317, 0.0473568, 0.0702071, 0.128829, 0.267033", \
+            "0.0359365, 0.0473583, 0.070202, 0.128799, 0.266908", \
+            "0.035626, 0.0470808, 0.0699905, 0.128691, 0.266748", \
+            "0.0379387, 0.0495354, 0.0727288, 0.131088, 0.26808" \
           );
         }
       }
@@ -526,22 +526,22 @@ library (ivlsreg_slow_1p08V_3p00V_125C) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.00668964, 0.00670837, 0.00674585, 0.006861, 0.00697635", \
-            "0.0066945, 0.00671304, 0.00675012, 0.00686497, 0.00698049", \
-            "0.00670422, 0.00672236, 0.00675866, 0.00687292, 0.00698876", \
-            "0.0066819, 0.0066994, 0.00673441, 0.00684657, 0.00696162", \
-            "0.00666573, 0.00667805, 0.00670267, 0.00680675, 0.00691659" \
+            "0.00625081, 0.00629611, 0.00638673, 0.00647497, 0.00656621", \
+            "0.00636084, 0.00640606, 0.00649651, 0.00658498, 0.00667618", \
+            "0.00658092, 0.00662597, 0.00671608, 0.00680501, 0.0068961", \
+            "0.00663002, 0.00667562, 0.00676683, 0.00685629, 0.00694451", \
+            "0.00670433, 0.00674994, 0.00684114, 0.00693372, 0.00701303" \
           );
         }
         fall_power (energy) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.00680349, 0.00683731, 0.00690496, 0.00699258, 0.00707915", \
-            "0.00680522, 0.00683908, 0.0069068, 0.0069944, 0.00708084", \
-            "0.00680869, 0.00684261, 0.00691047, 0.00699805, 0.00708422", \
-            "0.00681122, 0.00684534, 0.00691358, 0.00700231, 0.00708833", \
-            "0.00687899, 0.00691275, 0.00698025, 0.00707025, 0.00715415" \
+            "0.00622776, 0.00627054, 0.0063561, 0.00647245, 0.00656536", \
+            "0.00632889, 0.00637154, 0.00645684, 0.00657324, 0.00666601", \
+            "0.00653115, 0.00657353, 0.00665831, 0.00677483, 0.0068673", \
+            "0.00650628, 0.00654635, 0.00662649, 0.00673961, 0.00683519", \
+            "0.00648197, 0.00651558, 0.0065828, 0.00668702, 0.00678399" \
           );
         }
       }
@@ -559,44 +559,44 @@ library (ivlsreg_slow_1p08V_3p00V_125C) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.624321, 0.638943, 0.668187, 0.729708, 0.878329", \
-            "0.652359, 0.666979, 0.69622, 0.757737, 0.906335", \
-            "0.708434, 0.723051, 0.752284, 0.813794, 0.962348", \
-            "0.839802, 0.854411, 0.883628, 0.94514, 1.09366", \
-            "1.07074, 1.08523, 1.1142, 1.17567, 1.32415" \
+            "0.313258, 0.329047, 0.360625, 0.424167, 0.564613", \
+            "0.340823, 0.356616, 0.388201, 0.451741, 0.592184", \
+            "0.395954, 0.411754, 0.443354, 0.506889, 0.647327", \
+            "0.518442, 0.534241, 0.565841, 0.629364, 0.76978", \
+            "0.709249, 0.725054, 0.756664, 0.820181, 0.960589" \
           );
         }
         rise_transition (delay) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.0586796, 0.075223, 0.10831, 0.190795, 0.400079", \
-            "0.0587063, 0.0752436, 0.108318, 0.190795, 0.400109", \
-            "0.0587595, 0.0752847, 0.108335, 0.190794, 0.400171", \
-            "0.0588041, 0.0753356, 0.108399, 0.190855, 0.400186", \
-            "0.0590165, 0.0755369, 0.108578, 0.190925, 0.40016" \
+            "0.0409258, 0.0559858, 0.0861058, 0.166454, 0.35958", \
+            "0.0409301, 0.055995, 0.0861248, 0.16647, 0.359602", \
+            "0.0409387, 0.0560133, 0.0861626, 0.166501, 0.359646", \
+            "0.0408587, 0.0559598, 0.0861619, 0.166447, 0.359743", \
+            "0.0408601, 0.0559508, 0.0861323, 0.166434, 0.358973" \
           );
         }
         cell_fall (delay) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.668775, 0.683096, 0.711737, 0.768598, 0.896945", \
-            "0.695938, 0.71026, 0.738902, 0.795761, 0.924104", \
-            "0.750264, 0.764587, 0.793233, 0.850087, 0.978423", \
-            "0.879089, 0.893416, 0.922072, 0.978944, 1.10727", \
-            "1.10963, 1.12396, 1.15261, 1.20947, 1.33779" \
+            "0.281413, 0.299577, 0.335907, 0.399359, 0.522195", \
+            "0.308936, 0.3271, 0.363428, 0.426881, 0.549718", \
+            "0.363983, 0.382146, 0.41847, 0.481925, 0.604763", \
+            "0.486163, 0.504299, 0.540572, 0.603995, 0.726846", \
+            "0.679831, 0.698225, 0.735013, 0.798756, 0.921793" \
           );
         }
         fall_transition (delay) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.0484145, 0.0624994, 0.0906692, 0.157573, 0.323373", \
-            "0.0484147, 0.0625009, 0.0906733, 0.157574, 0.323374", \
-            "0.0484152, 0.062504, 0.0906815, 0.157576, 0.323377", \
-            "0.048447, 0.0625293, 0.0906939, 0.157493, 0.323257", \
-            "0.0484884, 0.0625553, 0.0906891, 0.15751, 0.323255" \
+            "0.0507002, 0.0646592, 0.0925773, 0.154857, 0.289174", \
+            "0.0506945, 0.064654, 0.0925731, 0.154861, 0.289202", \
+            "0.0506831, 0.0646436, 0.0925646, 0.154868, 0.289258", \
+            "0.0507783, 0.0647223, 0.0926103, 0.154858, 0.289213", \
+            "0.052953, 0.0666897, 0.0941632, 0.155768, 0.289328" \
           );
         }
       }
@@ -608,22 +608,22 @@ library (ivlsreg_slow_1p08V_3p00V_125C) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.154665, 0.171987, 0.206633, 0.272502, 0.406546", \
-            "0.182293, 0.199579, 0.234149, 0.300066, 0.434236", \
-            "0.237551, 0.254762, 0.289183, 0.355194, 0.489617", \
-            "0.365576, 0.383934, 0.42065, 0.486991, 0.620884", \
-            "0.56083, 0.584782, 0.632687, 0.708104, 0.841693" \
+            "0.325066, 0.338773, 0.366189, 0.418326, 0.529804", \
+            "0.352283, 0.365991, 0.393408, 0.445544, 0.556996", \
+            "0.406717, 0.420427, 0.447846, 0.499979, 0.611382", \
+            "0.536503, 0.550203, 0.577603, 0.62973, 0.741059", \
+            "0.778215, 0.792478, 0.821004, 0.874187, 0.986216" \
           );
         }
         fall_transition (delay) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.0464882, 0.0616271, 0.0919049, 0.162903, 0.324684", \
-            "0.0465411, 0.0616878, 0.0919812, 0.163012, 0.324762", \
-            "0.0466468, 0.0618092, 0.0921339, 0.16323, 0.324918", \
-            "0.0575303, 0.0709991, 0.0979367, 0.164898, 0.324529", \
-            "0.0894367, 0.103015, 0.130171, 0.185505, 0.329473" \
+            "0.0359971, 0.047404, 0.0702178, 0.128813, 0.267101", \
+            "0.035995, 0.0474055, 0.0702263, 0.128796, 0.267043", \
+            "0.0359909, 0.0474084, 0.0702435, 0.128762, 0.266927", \
+            "0.0356654, 0.0471229, 0.0700381, 0.128659, 0.266796", \
+            "0.0378716, 0.0494712, 0.0726704, 0.131055, 0.268079" \
           );
         }
       }
@@ -634,22 +634,22 @@ library (ivlsreg_slow_1p08V_3p00V_125C) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.00668964, 0.00670837, 0.00674585, 0.006861, 0.00697635", \
-            "0.0066945, 0.00671304, 0.00675012, 0.00686497, 0.00698049", \
-            "0.00670422, 0.00672236, 0.00675866, 0.00687292, 0.00698876", \
-            "0.0066819, 0.0066994, 0.00673441, 0.00684657, 0.00696162", \
-            "0.00666573, 0.00667805, 0.00670267, 0.00680675, 0.00691659" \
+            "0.00625081, 0.00629611, 0.00638673, 0.00647497, 0.00656621", \
+            "0.00636084, 0.00640606, 0.00649651, 0.00658498, 0.00667618", \
+            "0.00658092, 0.00662597, 0.00671608, 0.00680501, 0.0068961", \
+            "0.00663002, 0.00667562, 0.00676683, 0.00685629, 0.00694451", \
+            "0.00670433, 0.00674994, 0.00684114, 0.00693372, 0.00701303" \
           );
         }
         fall_power (energy) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.00680349, 0.00683731, 0.00690496, 0.00699258, 0.00707915", \
-            "0.00680522, 0.00683908, 0.0069068, 0.0069944, 0.00708084", \
-            "0.00680869, 0.00684261, 0.00691047, 0.00699805, 0.00708422", \
-            "0.00681122, 0.00684534, 0.00691358, 0.00700231, 0.00708833", \
-            "0.00687899, 0.00691275, 0.00698025, 0.00707025, 0.00715415" \
+            "0.00622776, 0.00627054, 0.0063561, 0.00647245, 0.00656536", \
+            "0.00632889, 0.00637154, 0.00645684, 0.00657324, 0.00666601", \
+            "0.00653115, 0.00657353, 0.00665831, 0.00677483, 0.0068673", \
+            "0.00650628, 0.00654635, 0.00662649, 0.00673961, 0.00683519", \
+            "0.00648197, 0.00651558, 0.0065828, 0.00668702, 0.00678399" \
           );
         }
       }
@@ -667,44 +667,44 @@ library (ivlsreg_slow_1p08V_3p00V_125C) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.49321, 0.514911, 0.558311, 0.637116, 0.799381", \
-            "0.52037, 0.542072, 0.585474, 0.664277, 0.826539", \
-            "0.574691, 0.596394, 0.639802, 0.718599, 0.880857", \
-            "0.7034, 0.725101, 0.768501, 0.847363, 1.00966", \
-            "0.933415, 0.95515, 0.99862, 1.07758, 1.23993" \
+            "0.455162, 0.470723, 0.501846, 0.562508, 0.710068", \
+            "0.482681, 0.498241, 0.529361, 0.590025, 0.73758", \
+            "0.537719, 0.553277, 0.584391, 0.645061, 0.792606", \
+            "0.659615, 0.675175, 0.706295, 0.766962, 0.914515", \
+            "0.854436, 0.869931, 0.900921, 0.961472, 1.1089" \
           );
         }
         rise_transition (delay) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.0562784, 0.0740035, 0.109454, 0.199156, 0.405145", \
-            "0.0562856, 0.0740077, 0.109452, 0.199155, 0.405144", \
-            "0.0563002, 0.074016, 0.109448, 0.199154, 0.405142", \
-            "0.0562213, 0.0739707, 0.109469, 0.199182, 0.405246", \
-            "0.0562597, 0.0740436, 0.109611, 0.199368, 0.405365" \
+            "0.0460909, 0.0620342, 0.0939208, 0.177434, 0.388829", \
+            "0.0460875, 0.0620425, 0.0939525, 0.177428, 0.388834", \
+            "0.0460809, 0.0620593, 0.094016, 0.177416, 0.388844", \
+            "0.0461189, 0.0620924, 0.0940395, 0.177416, 0.388837", \
+            "0.0462541, 0.0621907, 0.0940641, 0.177483, 0.388816" \
           );
         }
         cell_fall (delay) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.401297, 0.428334, 0.48241, 0.57261, 0.73813", \
-            "0.4293, 0.456352, 0.510455, 0.600675, 0.766199", \
-            "0.485308, 0.512387, 0.566544, 0.656806, 0.822336", \
-            "0.616669, 0.643803, 0.698071, 0.78837, 0.953931", \
-            "0.847197, 0.874682, 0.929651, 1.02026, 1.18578" \
+            "0.458801, 0.475198, 0.507992, 0.568219, 0.69837", \
+            "0.486379, 0.502778, 0.535577, 0.595801, 0.725951", \
+            "0.541535, 0.557939, 0.590746, 0.650965, 0.781114", \
+            "0.66411, 0.680518, 0.713334, 0.773539, 0.903735", \
+            "0.855128, 0.871537, 0.904353, 0.96455, 1.09471" \
           );
         }
         fall_transition (delay) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.0732537, 0.0930001, 0.132493, 0.21507, 0.375287", \
-            "0.0733309, 0.0930745, 0.132562, 0.215116, 0.375381", \
-            "0.0734852, 0.0932232, 0.132699, 0.215209, 0.375568", \
-            "0.0737058, 0.0934757, 0.133016, 0.215389, 0.375602", \
-            "0.0764114, 0.095924, 0.134949, 0.216355, 0.375664" \
+            "0.0441787, 0.0580272, 0.0857243, 0.151535, 0.316978", \
+            "0.0441829, 0.0580326, 0.0857322, 0.151534, 0.316979", \
+            "0.0441912, 0.0580435, 0.085748, 0.151533, 0.316981", \
+            "0.0441848, 0.0580417, 0.0857556, 0.151573, 0.316819", \
+            "0.0441825, 0.058032, 0.085731, 0.151314, 0.316687" \
           );
         }
       }
@@ -716,22 +716,22 @@ library (ivlsreg_slow_1p08V_3p00V_125C) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.355658, 0.376429, 0.417972, 0.49156, 0.646229", \
-            "0.382865, 0.403636, 0.445177, 0.518762, 0.673478", \
-            "0.43728, 0.458049, 0.499585, 0.573167, 0.727976", \
-            "0.565422, 0.58616, 0.627636, 0.701189, 0.85599", \
-            "0.773693, 0.793865, 0.83421, 0.907584, 1.06139" \
+            "0.458447, 0.474532, 0.506701, 0.571399, 0.721761", \
+            "0.485743, 0.501821, 0.533978, 0.598665, 0.749023", \
+            "0.540333, 0.5564, 0.588534, 0.653197, 0.803546", \
+            "0.669884, 0.685955, 0.718096, 0.782756, 0.933111", \
+            "0.914003, 0.929767, 0.961295, 1.02532, 1.17538" \
           );
         }
         rise_transition (delay) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.0513529, 0.0686496, 0.103243, 0.187114, 0.394637", \
-            "0.0513525, 0.0686543, 0.103258, 0.18709, 0.394619", \
-            "0.0513517, 0.0686637, 0.103288, 0.187041, 0.394583", \
-            "0.0514831, 0.0687784, 0.103369, 0.187083, 0.39461", \
-            "0.0516698, 0.0690489, 0.103807, 0.186338, 0.393518" \
+            "0.0407859, 0.057109, 0.0897551, 0.175669, 0.388572", \
+            "0.0407758, 0.0570954, 0.0897345, 0.175654, 0.388565", \
+            "0.0407557, 0.0570682, 0.0896931, 0.175625, 0.38855", \
+            "0.0407628, 0.0570279, 0.0895581, 0.175597, 0.388549", \
+            "0.04097, 0.0571198, 0.0894195, 0.175365, 0.38842" \
           );
         }
       }
@@ -742,22 +742,22 @@ library (ivlsreg_slow_1p08V_3p00V_125C) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.00680349, 0.00683731, 0.00690496, 0.00699258, 0.00707915", \
-            "0.00680522, 0.00683908, 0.0069068, 0.0069944, 0.00708084", \
-            "0.00680869, 0.00684261, 0.00691047, 0.00699805, 0.00708422", \
-            "0.00681122, 0.00684534, 0.00691358, 0.00700231, 0.00708833", \
-            "0.00687899, 0.00691275, 0.00698025, 0.00707025, 0.00715415" \
+            "0.00622776, 0.00627054, 0.0063561, 0.00647245, 0.00656536", \
+            "0.00632889, 0.00637154, 0.00645684, 0.00657324, 0.00666601", \
+            "0.00653115, 0.00657353, 0.00665831, 0.00677483, 0.0068673", \
+            "0.00650628, 0.00654635, 0.00662649, 0.00673961, 0.00683519", \
+            "0.00648197, 0.00651558, 0.0065828, 0.00668702, 0.00678399" \
           );
         }
         fall_power (energy) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.00668964, 0.00670837, 0.00674585, 0.006861, 0.00697635", \
-            "0.0066945, 0.00671304, 0.00675012, 0.00686497, 0.00698049", \
-            "0.00670422, 0.00672236, 0.00675866, 0.00687292, 0.00698876", \
-            "0.0066819, 0.0066994, 0.00673441, 0.00684657, 0.00696162", \
-            "0.00666573, 0.00667805, 0.00670267, 0.00680675, 0.00691659" \
+            "0.00625081, 0.00629611, 0.00638673, 0.00647497, 0.00656621", \
+            "0.00636084, 0.00640606, 0.00649651, 0.00658498, 0.00667618", \
+            "0.00658092, 0.00662597, 0.00671608, 0.00680501, 0.0068961", \
+            "0.00663002, 0.00667562, 0.00676683, 0.00685629, 0.00694451", \
+            "0.00670433, 0.00674994, 0.00684114, 0.00693372, 0.00701303" \
           );
         }
       }
@@ -775,44 +775,44 @@ library (ivlsreg_slow_1p08V_3p00V_125C) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.493984, 0.515768, 0.559336, 0.638337, 0.800727", \
-            "0.521148, 0.542932, 0.5865, 0.665498, 0.827886", \
-            "0.575475, 0.597259, 0.640828, 0.719821, 0.882205", \
-            "0.704177, 0.725963, 0.769533, 0.848594, 1.01102", \
-            "0.934224, 0.956043, 0.999682, 1.07884, 1.24133" \
+            "0.455174, 0.470736, 0.501859, 0.562522, 0.710082", \
+            "0.482692, 0.498252, 0.529373, 0.590038, 0.737594", \
+            "0.537727, 0.553285, 0.5844, 0.64507, 0.792617", \
+            "0.659618, 0.675178, 0.706299, 0.766966, 0.91452", \
+            "0.854435, 0.86993, 0.90092, 0.961472, 1.1089" \
           );
         }
         rise_transition (delay) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.0564438, 0.0742246, 0.109786, 0.199519, 0.405352", \
-            "0.0564451, 0.0742213, 0.109774, 0.199518, 0.405352", \
-            "0.0564476, 0.0742145, 0.109748, 0.199518, 0.40535", \
-            "0.0563896, 0.0741915, 0.109795, 0.199518, 0.40544", \
-            "0.0564498, 0.0742682, 0.109905, 0.199633, 0.40556" \
+            "0.0460919, 0.0620354, 0.0939223, 0.177435, 0.38883", \
+            "0.0460885, 0.0620435, 0.0939537, 0.177428, 0.388834", \
+            "0.0460815, 0.0620598, 0.0940164, 0.177416, 0.388844", \
+            "0.0461198, 0.0620932, 0.0940401, 0.177417, 0.388837", \
+            "0.046255, 0.0621916, 0.0940647, 0.177483, 0.388816" \
           );
         }
         cell_fall (delay) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.403337, 0.43053, 0.484915, 0.575576, 0.741516", \
-            "0.431329, 0.45854, 0.512963, 0.603644, 0.769587", \
-            "0.487312, 0.514561, 0.569059, 0.659779, 0.825728", \
-            "0.618664, 0.645971, 0.700585, 0.791332, 0.95731", \
-            "0.84927, 0.876916, 0.932208, 1.02326, 1.1892" \
+            "0.458806, 0.475203, 0.507997, 0.568223, 0.698374", \
+            "0.486384, 0.502783, 0.535582, 0.595806, 0.725956", \
+            "0.54154, 0.557944, 0.590751, 0.65097, 0.781119", \
+            "0.664114, 0.680522, 0.713338, 0.773543, 0.90374", \
+            "0.855132, 0.87154, 0.904356, 0.964553, 1.09471" \
           );
         }
         fall_transition (delay) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.0736516, 0.0935281, 0.133281, 0.215926, 0.376072", \
-            "0.0737502, 0.0936164, 0.133349, 0.215976, 0.376128", \
-            "0.0739475, 0.0937932, 0.133484, 0.216077, 0.376239", \
-            "0.0742063, 0.0940654, 0.133784, 0.21627, 0.37628", \
-            "0.0768267, 0.0964095, 0.135575, 0.217193, 0.376277" \
+            "0.0441794, 0.058028, 0.085725, 0.151535, 0.316978", \
+            "0.0441836, 0.0580334, 0.0857328, 0.151535, 0.316979", \
+            "0.044192, 0.0580441, 0.0857485, 0.151534, 0.316981", \
+            "0.0441856, 0.0580425, 0.0857563, 0.151573, 0.316819", \
+            "0.0441833, 0.0580328, 0.0857316, 0.151315, 0.316687" \
           );
         }
       }
@@ -824,22 +824,22 @@ library (ivlsreg_slow_1p08V_3p00V_125C) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.356347, 0.377191, 0.418879, 0.492606, 0.647323", \
-            "0.383589, 0.404433, 0.446122, 0.519848, 0.674613", \
-            "0.438072, 0.458917, 0.500609, 0.574332, 0.729195", \
-            "0.566222, 0.587041, 0.628678, 0.702369, 0.857224", \
-            "0.773165, 0.79388, 0.835308, 0.908778, 1.06262" \
+            "0.460084, 0.476165, 0.508327, 0.573039, 0.723392", \
+            "0.487296, 0.503371, 0.535522, 0.600221, 0.750573", \
+            "0.541718, 0.557783, 0.589912, 0.654587, 0.804933", \
+            "0.671289, 0.687361, 0.719504, 0.784169, 0.934525", \
+            "0.91562, 0.931386, 0.962919, 1.02696, 1.17703" \
           );
         }
         rise_transition (delay) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.0515519, 0.068866, 0.103494, 0.187249, 0.394713", \
-            "0.0515531, 0.0688696, 0.103503, 0.187248, 0.394701", \
-            "0.0515557, 0.0688768, 0.103519, 0.187245, 0.394677", \
-            "0.051659, 0.0689811, 0.103625, 0.187245, 0.394697", \
-            "0.0523461, 0.0695532, 0.103967, 0.186425, 0.393512" \
+            "0.0408153, 0.0571196, 0.0897284, 0.175699, 0.388545", \
+            "0.0407984, 0.0571027, 0.0897115, 0.175679, 0.388541", \
+            "0.0407646, 0.0570689, 0.0896776, 0.175638, 0.388533", \
+            "0.0407356, 0.0570182, 0.0895834, 0.175624, 0.388548", \
+            "0.0409501, 0.0571318, 0.0894953, 0.175352, 0.388395" \
           );
         }
       }
@@ -850,22 +850,22 @@ library (ivlsreg_slow_1p08V_3p00V_125C) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.00680349, 0.00683731, 0.00690496, 0.00699258, 0.00707915", \
-            "0.00680522, 0.00683908, 0.0069068, 0.0069944, 0.00708084", \
-            "0.00680869, 0.00684261, 0.00691047, 0.00699805, 0.00708422", \
-            "0.00681122, 0.00684534, 0.00691358, 0.00700231, 0.00708833", \
-            "0.00687899, 0.00691275, 0.00698025, 0.00707025, 0.00715415" \
+            "0.00622776, 0.00627054, 0.0063561, 0.00647245, 0.00656536", \
+            "0.00632889, 0.00637154, 0.00645684, 0.00657324, 0.00666601", \
+            "0.00653115, 0.00657353, 0.00665831, 0.00677483, 0.0068673", \
+            "0.00650628, 0.00654635, 0.00662649, 0.00673961, 0.00683519", \
+            "0.00648197, 0.00651558, 0.0065828, 0.00668702, 0.00678399" \
           );
         }
         fall_power (energy) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.00668964, 0.00670837, 0.00674585, 0.006861, 0.00697635", \
-            "0.0066945, 0.00671304, 0.00675012, 0.00686497, 0.00698049", \
-            "0.00670422, 0.00672236, 0.00675866, 0.00687292, 0.00698876", \
-            "0.0066819, 0.0066994, 0.00673441, 0.00684657, 0.00696162", \
-            "0.00666573, 0.00667805, 0.00670267, 0.00680675, 0.00691659" \
+            "0.00625081, 0.00629611, 0.00638673, 0.00647497, 0.00656621", \
+            "0.00636084, 0.00640606, 0.00649651, 0.00658498, 0.00667618", \
+            "0.00658092, 0.00662597, 0.00671608, 0.00680501, 0.0068961", \
+            "0.00663002, 0.00667562, 0.00676683, 0.00685629, 0.00694451", \
+            "0.00670433, 0.00674994, 0.00684114, 0.00693372, 0.00701303" \
           );
         }
       }

@@ -200,7 +200,7 @@ library (ivlsreg_typ_1p20V_3p30V_25C) {
     }
   }
   cell (ivdfrbp2_1) {
-    area : 92.5344;
+    area : 105.235;
     pg_pin (VDD) {
       voltage_name : VDD;
       pg_type : primary_power;
@@ -212,64 +212,64 @@ library (ivlsreg_typ_1p20V_3p30V_25C) {
     leakage_power () {
       when : "!D0&!D1&!CLK&!RESET_B&!Q0&!Q1&Q_N0&Q_N1";
       related_pg_pin : VDD;
-      value : 588.774;
+      value : 665.644;
     }
     leakage_power () {
       when : "D0&D1&!CLK&!RESET_B&!Q0&!Q1&Q_N0&Q_N1";
       related_pg_pin : VDD;
-      value : 589.049;
+      value : 665.92;
     }
     leakage_power () {
       when : "!D0&!D1&CLK&!RESET_B&!Q0&!Q1&Q_N0&Q_N1";
       related_pg_pin : VDD;
-      value : 547.705;
+      value : 677.761;
     }
     leakage_power () {
       when : "D0&D1&CLK&!RESET_B&!Q0&!Q1&Q_N0&Q_N1";
       related_pg_pin : VDD;
-      value : 547.982;
+      value : 678.038;
     }
     leakage_power () {
       when : "!D0&!D1&!CLK&RESET_B&!Q0&!Q1&Q_N0&Q_N1";
       related_pg_pin : VDD;
-      value : 648.254;
+      value : 689.274;
     }
     leakage_power () {
       when : "!D0&!D1&!CLK&RESET_B&Q0&Q1&!Q_N0&!Q_N1";
       related_pg_pin : VDD;
-      value : 760.903;
+      value : 808.042;
     }
     leakage_power () {
       when : "D0&D1&!CLK&RESET_B&!Q0&!Q1&Q_N0&Q_N1";
       related_pg_pin : VDD;
-      value : 837.573;
+      value : 974.424;
     }
     leakage_power () {
       when : "D0&D1&!CLK&RESET_B&Q0&Q1&!Q_N0&!Q_N1";
       related_pg_pin : VDD;
-      value : 820.641;
+      value : 916.665;
     }
     leakage_power () {
       when : "!D0&!D1&CLK&RESET_B&!Q0&!Q1&Q_N0&Q_N1";
       related_pg_pin : VDD;
-      value : 638.139;
+      value : 699.698;
     }
     leakage_power () {
       when : "!D0&!D1&CLK&RESET_B&Q0&Q1&!Q_N0&!Q_N1";
       related_pg_pin : VDD;
-      value : 808.62;
+      value : 904.355;
     }
     leakage_power () {
       when : "D0&D1&CLK&RESET_B&!Q0&!Q1&Q_N0&Q_N1";
       related_pg_pin : VDD;
-      value : 789.855;
+      value : 829.545;
     }
     leakage_power () {
       when : "D0&D1&CLK&RESET_B&Q0&Q1&!Q_N0&!Q_N1";
       related_pg_pin : VDD;
-      value : 830.756;
+      value : 948.393;
     }
-    cell_leakage_power : 700.688;
+    cell_leakage_power : 788.147;
     ff (IQ0, IQN0) {
       clocked_on : "CLK";
       next_state : "D0";
@@ -284,18 +284,18 @@ library (ivlsreg_typ_1p20V_3p30V_25C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00185652;
-      rise_capacitance : 0.00185652;
-      fall_capacitance : 0.0018543;
+      capacitance : 0.00207206;
+      rise_capacitance : 0.00207046;
+      fall_capacitance : 0.00207206;
       internal_power () {
         related_pg_pin : VDD;
         rise_power (passive) {
           index_1 ("0.02, 0.2, 1.2");
-          values ("0.00433944, 0.00430736, 0.00540411");
+          values ("0.00997038, 0.00977056, 0.0107047");
         }
         fall_power (passive) {
           index_1 ("0.02, 0.2, 1.2");
-          values ("0.00705139, 0.00694821, 0.00806694");
+          values ("0.0123472, 0.0121666, 0.0131579");
         }
       }
       timing () {
@@ -303,11 +303,11 @@ library (ivlsreg_typ_1p20V_3p30V_25C) {
         timing_type : setup_rising;
         rise_constraint (constraint) {
           index_1 ("0.04, 0.3, 1.2");
-          values ("0.0978445, 0.124277, 0.183764");
+          values ("0.12899, 0.182661, 0.304041");
         }
         fall_constraint (constraint) {
           index_1 ("0.04, 0.3, 1.2");
-          values ("0.00507107, 0.00298349, 0.00628542");
+          values ("0.128369, 0.134102, 0.210726");
         }
       }
       timing () {
@@ -315,11 +315,11 @@ library (ivlsreg_typ_1p20V_3p30V_25C) {
         timing_type : hold_rising;
         rise_constraint (constraint) {
           index_1 ("0.04, 0.3, 1.2");
-          values ("-0.0726117, -0.0968379, -0.144325");
+          values ("-0.126573, -0.180244, -0.297541");
         }
         fall_constraint (constraint) {
           index_1 ("0.04, 0.3, 1.2");
-          values ("0.0151152, 0.0227125, 0.0294106");
+          values ("-0.125953, -0.131686, -0.212309");
         }
       }
     }
@@ -327,18 +327,18 @@ library (ivlsreg_typ_1p20V_3p30V_25C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00199679;
-      rise_capacitance : 0.00199679;
-      fall_capacitance : 0.00199452;
+      capacitance : 0.00207513;
+      rise_capacitance : 0.00207353;
+      fall_capacitance : 0.00207513;
       internal_power () {
         related_pg_pin : VDD;
         rise_power (passive) {
           index_1 ("0.02, 0.2, 1.2");
-          values ("0.00433944, 0.00430736, 0.00540411");
+          values ("0.00997038, 0.00977056, 0.0107047");
         }
         fall_power (passive) {
           index_1 ("0.02, 0.2, 1.2");
-          values ("0.00705139, 0.00694821, 0.00806694");
+          values ("0.0123472, 0.0121666, 0.0131579");
         }
       }
       timing () {
@@ -346,11 +346,11 @@ library (ivlsreg_typ_1p20V_3p30V_25C) {
         timing_type : setup_rising;
         rise_constraint (constraint) {
           index_1 ("0.04, 0.3, 1.2");
-          values ("0.0981378, 0.124592, 0.184128");
+          values ("0.130737, 0.184408, 0.303972");
         }
         fall_constraint (constraint) {
           index_1 ("0.04, 0.3, 1.2");
-          values ("0.00499123, 0.00284671, 0.00279115");
+          values ("0.121236, 0.129384, 0.205824");
         }
       }
       timing () {
@@ -358,11 +358,11 @@ library (ivlsreg_typ_1p20V_3p30V_25C) {
         timing_type : hold_rising;
         rise_constraint (constraint) {
           index_1 ("0.04, 0.3, 1.2");
-          values ("-0.072905, -0.0972199, -0.144756");
+          values ("-0.127527, -0.181198, -0.302762");
         }
         fall_constraint (constraint) {
           index_1 ("0.04, 0.3, 1.2");
-          values ("0.015195, 0.0232531, 0.0353087");
+          values ("-0.121236, -0.131384, -0.207824");
         }
       }
     }
@@ -371,28 +371,28 @@ library (ivlsreg_typ_1p20V_3p30V_25C) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       clock : true;
-      capacitance : 0.00305945;
-      rise_capacitance : 0.00305945;
-      fall_capacitance : 0.00305659;
+      capacitance : 0.00333801;
+      rise_capacitance : 0.00333659;
+      fall_capacitance : 0.00333801;
       internal_power () {
         related_pg_pin : VDD;
         rise_power (passive) {
           index_1 ("0.02, 0.2, 0.5, 1.2");
-          values ("0.0325815, 0.0315166, 0.031336, 0.0324444");
+          values ("0.0161246, 0.0144491, 0.0148564, 0.0166204");
         }
         fall_power (passive) {
           index_1 ("0.02, 0.2, 0.5, 1.2");
-          values ("0.0322002, 0.0314599, 0.0313102, 0.032459");
+          values ("0.0204197, 0.020115, 0.0205841, 0.0223699");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
         rise_constraint (scalar) {
-          values ("0.252328");
+          values ("0.164318");
         }
         fall_constraint (scalar) {
-          values ("0.247281");
+          values ("0.201285");
         }
       }
     }
@@ -400,18 +400,18 @@ library (ivlsreg_typ_1p20V_3p30V_25C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.0156344;
-      rise_capacitance : 0.015626;
-      fall_capacitance : 0.0156344;
+      capacitance : 0.0160136;
+      rise_capacitance : 0.0160136;
+      fall_capacitance : 0.0160104;
       internal_power () {
         related_pg_pin : VDD;
         rise_power (passive) {
           index_1 ("0.02, 0.2, 1.2");
-          values ("0.00280553, 0.00247564, 0.00346949");
+          values ("0.00941866, 0.00874421, 0.00907276");
         }
         fall_power (passive) {
           index_1 ("0.02, 0.2, 1.2");
-          values ("0.0175719, 0.0170846, 0.0183709");
+          values ("0.0313763, 0.0305103, 0.0313027");
         }
       }
       timing () {
@@ -419,7 +419,7 @@ library (ivlsreg_typ_1p20V_3p30V_25C) {
         timing_type : recovery_rising;
         rise_constraint (constraint) {
           index_1 ("0.04, 0.3, 1.2");
-          values ("0.109984, 0.129774, 0.201062");
+          values ("0.152146, 0.196474, 0.321576");
         }
       }
       timing () {
@@ -427,14 +427,14 @@ library (ivlsreg_typ_1p20V_3p30V_25C) {
         timing_type : removal_rising;
         rise_constraint (constraint) {
           index_1 ("0.04, 0.3, 1.2");
-          values ("-0.104937, -0.125962, -0.197251");
+          values ("-0.144897, -0.189224, -0.314327");
         }
       }
       timing () {
         related_pin : "RESET_B";
         timing_type : min_pulse_width;
         fall_constraint (scalar) {
-          values ("0.171583");
+          values ("0.181233");
         }
       }
     }
@@ -451,44 +451,44 @@ library (ivlsreg_typ_1p20V_3p30V_25C) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.381121, 0.390561, 0.409442, 0.448957, 0.54402", \
-            "0.407946, 0.417384, 0.43626, 0.475769, 0.570818", \
-            "0.461597, 0.47103, 0.489896, 0.529394, 0.624414", \
-            "0.567614, 0.577027, 0.595853, 0.635386, 0.730422", \
-            "0.735637, 0.744846, 0.763263, 0.80259, 0.897504" \
+            "0.193848, 0.203958, 0.224179, 0.264635, 0.354083", \
+            "0.219821, 0.229931, 0.250151, 0.290619, 0.380064", \
+            "0.271768, 0.281878, 0.302096, 0.342588, 0.432027", \
+            "0.362755, 0.372868, 0.393094, 0.433559, 0.522977", \
+            "0.493867, 0.503984, 0.524218, 0.564675, 0.654073" \
           );
         }
         rise_transition (delay) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.035552, 0.0463614, 0.0679802, 0.121341, 0.256824", \
-            "0.0355546, 0.0463673, 0.0679927, 0.121334, 0.256831", \
-            "0.0355597, 0.0463791, 0.0680178, 0.121321, 0.256845", \
-            "0.0356402, 0.0464506, 0.0680715, 0.121362, 0.256863", \
-            "0.0359804, 0.0467654, 0.0683352, 0.121498, 0.256857" \
+            "0.0259546, 0.0356616, 0.0550756, 0.106774, 0.231358", \
+            "0.0259474, 0.0356548, 0.0550695, 0.106788, 0.231441", \
+            "0.0259332, 0.0356412, 0.0550572, 0.106816, 0.231607", \
+            "0.0258947, 0.0356016, 0.0550156, 0.106817, 0.231591", \
+            "0.0259505, 0.0356407, 0.055021, 0.106826, 0.231726" \
           );
         }
         cell_fall (delay) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.408742, 0.417865, 0.436112, 0.471222, 0.548556", \
-            "0.434677, 0.443803, 0.462054, 0.497165, 0.574501", \
-            "0.486548, 0.495678, 0.513938, 0.549052, 0.626389", \
-            "0.591719, 0.600851, 0.619116, 0.654235, 0.73161", \
-            "0.757962, 0.767081, 0.785317, 0.820404, 0.897779" \
+            "0.175511, 0.18692, 0.209737, 0.249143, 0.324206", \
+            "0.201353, 0.212759, 0.23557, 0.274971, 0.350035", \
+            "0.253036, 0.264436, 0.287237, 0.326627, 0.401694", \
+            "0.344911, 0.356363, 0.379268, 0.418733, 0.49387", \
+            "0.47907, 0.490873, 0.514478, 0.55443, 0.629791" \
           );
         }
         fall_transition (delay) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.0291878, 0.0379037, 0.0553354, 0.0956248, 0.19514", \
-            "0.0291852, 0.0379013, 0.0553335, 0.095626, 0.195135", \
-            "0.02918, 0.0378966, 0.0553297, 0.0956285, 0.195123", \
-            "0.0292207, 0.0379341, 0.0553607, 0.0955378, 0.195284", \
-            "0.0292683, 0.0379692, 0.055371, 0.0956553, 0.195002" \
+            "0.0312991, 0.0400497, 0.057551, 0.0957173, 0.17684", \
+            "0.0312936, 0.0400453, 0.0575486, 0.0957074, 0.176839", \
+            "0.0312827, 0.0400364, 0.0575438, 0.0956876, 0.176839", \
+            "0.0318811, 0.0405876, 0.0580005, 0.095998, 0.176903", \
+            "0.0344881, 0.0429945, 0.0600075, 0.0972868, 0.177326" \
           );
         }
       }
@@ -500,22 +500,22 @@ library (ivlsreg_typ_1p20V_3p30V_25C) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.0980316, 0.109127, 0.131319, 0.17184, 0.252445", \
-            "0.12434, 0.135412, 0.157556, 0.198096, 0.278744", \
-            "0.176956, 0.187981, 0.21003, 0.250607, 0.33134", \
-            "0.271907, 0.285366, 0.312283, 0.355848, 0.436143", \
-            "0.404844, 0.422774, 0.458634, 0.510856, 0.591153" \
+            "0.201502, 0.210059, 0.227172, 0.25912, 0.32655", \
+            "0.22709, 0.235648, 0.252764, 0.284715, 0.352117", \
+            "0.278266, 0.286826, 0.303948, 0.335906, 0.403252", \
+            "0.388605, 0.397245, 0.414525, 0.446543, 0.5138", \
+            "0.54571, 0.555205, 0.574194, 0.607905, 0.676331" \
           );
         }
         fall_transition (delay) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.028123, 0.0374499, 0.0561036, 0.0985912, 0.195298", \
-            "0.0286629, 0.0378815, 0.0563186, 0.0986677, 0.19524", \
-            "0.0297428, 0.0387446, 0.0567484, 0.0988207, 0.195126", \
-            "0.044288, 0.0526995, 0.0695225, 0.10586, 0.196613", \
-            "0.0684954, 0.0782194, 0.0976675, 0.125147, 0.201906" \
+            "0.0220192, 0.0291007, 0.0432638, 0.0787867, 0.162137", \
+            "0.0220221, 0.0291024, 0.0432629, 0.0787704, 0.162112", \
+            "0.0220281, 0.0291058, 0.0432612, 0.0787376, 0.162061", \
+            "0.0221911, 0.0292868, 0.0434782, 0.0788354, 0.161906", \
+            "0.0257532, 0.033018, 0.0475476, 0.0826109, 0.164202" \
           );
         }
       }
@@ -526,22 +526,22 @@ library (ivlsreg_typ_1p20V_3p30V_25C) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.00831702, 0.00832527, 0.00834177, 0.00847677, 0.00861521", \
-            "0.00831854, 0.00832633, 0.00834192, 0.00847707, 0.00861528", \
-            "0.00832158, 0.00832845, 0.0083422, 0.00847768, 0.00861544", \
-            "0.00830142, 0.00830449, 0.00831062, 0.00843904, 0.00857651", \
-            "0.00832629, 0.00831602, 0.00829548, 0.00840543, 0.00852985" \
+            "0.00785308, 0.00790357, 0.00800456, 0.00811867, 0.00823178", \
+            "0.00796864, 0.00801907, 0.00811991, 0.00823464, 0.00834772", \
+            "0.00819977, 0.00825005, 0.00835061, 0.00846659, 0.00857961", \
+            "0.00827794, 0.00832886, 0.0084307, 0.00854459, 0.00865511", \
+            "0.00837916, 0.00843024, 0.0085324, 0.00864574, 0.00875387" \
           );
         }
         fall_power (energy) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.00846355, 0.00849752, 0.00856546, 0.00866923, 0.00877171", \
-            "0.00846339, 0.0084975, 0.00856572, 0.00866951, 0.00877195", \
-            "0.00846308, 0.00849746, 0.00856622, 0.00867006, 0.00877243", \
-            "0.00850816, 0.00854325, 0.00861341, 0.00871865, 0.00882406", \
-            "0.00862337, 0.00865801, 0.00872728, 0.0088361, 0.00893866" \
+            "0.00773261, 0.00777795, 0.00786865, 0.00801655, 0.00813368", \
+            "0.00782274, 0.00786762, 0.00795739, 0.0081046, 0.00822251", \
+            "0.008003, 0.00804696, 0.00813488, 0.0082807, 0.00840018", \
+            "0.00797206, 0.0080097, 0.00808499, 0.0082243, 0.00834696", \
+            "0.00797399, 0.00799838, 0.00804717, 0.00817462, 0.00829646" \
           );
         }
       }
@@ -559,44 +559,44 @@ library (ivlsreg_typ_1p20V_3p30V_25C) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.38377, 0.392958, 0.411333, 0.450704, 0.545726", \
-            "0.410594, 0.41978, 0.438151, 0.477524, 0.572522", \
-            "0.464241, 0.473423, 0.491786, 0.531163, 0.626115", \
-            "0.570264, 0.579425, 0.597748, 0.637146, 0.732144", \
-            "0.738361, 0.747321, 0.765242, 0.804442, 0.899341" \
+            "0.193846, 0.203957, 0.224179, 0.264637, 0.354085", \
+            "0.219819, 0.22993, 0.250151, 0.290621, 0.380067", \
+            "0.271766, 0.281876, 0.302096, 0.342589, 0.43203", \
+            "0.362753, 0.372866, 0.393093, 0.43356, 0.522979", \
+            "0.493864, 0.503982, 0.524217, 0.564675, 0.654074" \
           );
         }
         rise_transition (delay) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.0363981, 0.0471735, 0.0687243, 0.122143, 0.257708", \
-            "0.0364034, 0.0471779, 0.0687269, 0.122129, 0.25771", \
-            "0.036414, 0.0471867, 0.0687322, 0.122102, 0.257715", \
-            "0.0364719, 0.047229, 0.0687433, 0.122154, 0.257671", \
-            "0.0368157, 0.0475679, 0.0690723, 0.122286, 0.25774" \
+            "0.0259561, 0.0356636, 0.0550787, 0.106776, 0.231359", \
+            "0.025949, 0.0356568, 0.0550725, 0.10679, 0.231442", \
+            "0.0259348, 0.0356433, 0.0550602, 0.106818, 0.231608", \
+            "0.0258958, 0.0356033, 0.0550183, 0.106819, 0.231592", \
+            "0.0259512, 0.035642, 0.0550235, 0.106828, 0.231727" \
           );
         }
         cell_fall (delay) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.410357, 0.419255, 0.43705, 0.471978, 0.549231", \
-            "0.436298, 0.445197, 0.462995, 0.497923, 0.575177", \
-            "0.488178, 0.497081, 0.514886, 0.549815, 0.627067", \
-            "0.593345, 0.602253, 0.62007, 0.655003, 0.732303", \
-            "0.759626, 0.768519, 0.786305, 0.821209, 0.898504" \
+            "0.175524, 0.186932, 0.209749, 0.249154, 0.324218", \
+            "0.201363, 0.212769, 0.23558, 0.274981, 0.350046", \
+            "0.253042, 0.264442, 0.287242, 0.326633, 0.401701", \
+            "0.344913, 0.356365, 0.37927, 0.418735, 0.493874", \
+            "0.479071, 0.490873, 0.514478, 0.55443, 0.629794" \
           );
         }
         fall_transition (delay) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.0297795, 0.0384386, 0.0557567, 0.0960526, 0.195649", \
-            "0.0297838, 0.0384395, 0.0557509, 0.0960507, 0.195643", \
-            "0.0297923, 0.0384413, 0.0557392, 0.0960471, 0.195633", \
-            "0.0298085, 0.0384606, 0.0557647, 0.0959944, 0.195759", \
-            "0.0298259, 0.0384758, 0.0557758, 0.0960713, 0.195468" \
+            "0.0312971, 0.0400481, 0.0575502, 0.0957171, 0.176841", \
+            "0.0312919, 0.0400438, 0.0575478, 0.0957073, 0.176841", \
+            "0.0312814, 0.0400353, 0.057543, 0.0956877, 0.176842", \
+            "0.0318801, 0.0405867, 0.0579999, 0.0959987, 0.176905", \
+            "0.0344866, 0.0429934, 0.0600068, 0.0972879, 0.177329" \
           );
         }
       }
@@ -608,22 +608,22 @@ library (ivlsreg_typ_1p20V_3p30V_25C) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.0989384, 0.109805, 0.131538, 0.171866, 0.252467", \
-            "0.125226, 0.136074, 0.157769, 0.198121, 0.278766", \
-            "0.177802, 0.188612, 0.210233, 0.250629, 0.331363", \
-            "0.272834, 0.286003, 0.312341, 0.355698, 0.436033", \
-            "0.405769, 0.423337, 0.458473, 0.510389, 0.590819" \
+            "0.202475, 0.211036, 0.228156, 0.260102, 0.327531", \
+            "0.228021, 0.236582, 0.253704, 0.285654, 0.353055", \
+            "0.279112, 0.287675, 0.304801, 0.336757, 0.404103", \
+            "0.3895, 0.398138, 0.415413, 0.447421, 0.514678", \
+            "0.546856, 0.55635, 0.575336, 0.609038, 0.677461" \
           );
         }
         fall_transition (delay) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.0287416, 0.038024, 0.0565889, 0.0991169, 0.195978", \
-            "0.0292718, 0.0384483, 0.0568013, 0.0991957, 0.195915", \
-            "0.0303324, 0.0392969, 0.057226, 0.0993534, 0.19579", \
-            "0.0447298, 0.053101, 0.0698433, 0.106334, 0.197306", \
-            "0.0687647, 0.0783963, 0.0976594, 0.125453, 0.202594" \
+            "0.0220468, 0.0291268, 0.0432867, 0.0787994, 0.162158", \
+            "0.0220483, 0.0291266, 0.0432833, 0.0787791, 0.162129", \
+            "0.0220511, 0.0291263, 0.0432765, 0.0787383, 0.16207", \
+            "0.0221505, 0.0292594, 0.0434771, 0.0788118, 0.161942", \
+            "0.0257209, 0.0329969, 0.047549, 0.0826093, 0.164271" \
           );
         }
       }
@@ -634,22 +634,22 @@ library (ivlsreg_typ_1p20V_3p30V_25C) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.00831702, 0.00832527, 0.00834177, 0.00847677, 0.00861521", \
-            "0.00831854, 0.00832633, 0.00834192, 0.00847707, 0.00861528", \
-            "0.00832158, 0.00832845, 0.0083422, 0.00847768, 0.00861544", \
-            "0.00830142, 0.00830449, 0.00831062, 0.00843904, 0.00857651", \
-            "0.00832629, 0.00831602, 0.00829548, 0.00840543, 0.00852985" \
+            "0.00785308, 0.00790357, 0.00800456, 0.00811867, 0.00823178", \
+            "0.00796864, 0.00801907, 0.00811991, 0.00823464, 0.00834772", \
+            "0.00819977, 0.00825005, 0.00835061, 0.00846659, 0.00857961", \
+            "0.00827794, 0.00832886, 0.0084307, 0.00854459, 0.00865511", \
+            "0.00837916, 0.00843024, 0.0085324, 0.00864574, 0.00875387" \
           );
         }
         fall_power (energy) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.00846355, 0.00849752, 0.00856546, 0.00866923, 0.00877171", \
-            "0.00846339, 0.0084975, 0.00856572, 0.00866951, 0.00877195", \
-            "0.00846308, 0.00849746, 0.00856622, 0.00867006, 0.00877243", \
-            "0.00850816, 0.00854325, 0.00861341, 0.00871865, 0.00882406", \
-            "0.00862337, 0.00865801, 0.00872728, 0.0088361, 0.00893866" \
+            "0.00773261, 0.00777795, 0.00786865, 0.00801655, 0.00813368", \
+            "0.00782274, 0.00786762, 0.00795739, 0.0081046, 0.00822251", \
+            "0.008003, 0.00804696, 0.00813488, 0.0082807, 0.00840018", \
+            "0.00797206, 0.0080097, 0.00808499, 0.0082243, 0.00834696", \
+            "0.00797399, 0.00799838, 0.00804717, 0.00817462, 0.00829646" \
           );
         }
       }
@@ -667,44 +667,44 @@ library (ivlsreg_typ_1p20V_3p30V_25C) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.302277, 0.316031, 0.343537, 0.393439, 0.496645", \
-            "0.328199, 0.341955, 0.369467, 0.419375, 0.522584", \
-            "0.380042, 0.393803, 0.421325, 0.471248, 0.574461", \
-            "0.485081, 0.498838, 0.526352, 0.576329, 0.679581", \
-            "0.650792, 0.664587, 0.692177, 0.74226, 0.845541" \
+            "0.279897, 0.289585, 0.308962, 0.347823, 0.442246", \
+            "0.305713, 0.3154, 0.334776, 0.373636, 0.468059", \
+            "0.357345, 0.367031, 0.386403, 0.425263, 0.519686", \
+            "0.449368, 0.459036, 0.478373, 0.517202, 0.611594", \
+            "0.585276, 0.594854, 0.614009, 0.652686, 0.746976" \
           );
         }
         rise_transition (delay) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.0351337, 0.0465546, 0.0693965, 0.127052, 0.260794", \
-            "0.0351026, 0.046531, 0.0693878, 0.127051, 0.260797", \
-            "0.0350406, 0.0464838, 0.0693704, 0.127047, 0.260803", \
-            "0.0350603, 0.0465136, 0.0694201, 0.127171, 0.260835", \
-            "0.0352316, 0.0466685, 0.0695424, 0.12732, 0.260921" \
+            "0.0287527, 0.0391434, 0.059925, 0.113919, 0.250917", \
+            "0.0287517, 0.0391429, 0.0599254, 0.113918, 0.250917", \
+            "0.0287497, 0.0391419, 0.0599263, 0.113918, 0.250916", \
+            "0.028822, 0.0392031, 0.0599653, 0.113927, 0.250908", \
+            "0.0289779, 0.0393541, 0.0601066, 0.114001, 0.250921" \
           );
         }
         cell_fall (delay) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.248267, 0.26504, 0.298588, 0.354459, 0.456076", \
-            "0.275054, 0.291844, 0.325425, 0.381319, 0.48294", \
-            "0.328629, 0.345453, 0.3791, 0.435039, 0.536669", \
-            "0.434877, 0.451743, 0.485474, 0.541443, 0.643037", \
-            "0.601458, 0.618862, 0.653671, 0.710273, 0.811995" \
+            "0.284118, 0.29431, 0.314693, 0.351678, 0.430156", \
+            "0.310106, 0.320297, 0.34068, 0.377672, 0.45615", \
+            "0.362082, 0.372273, 0.392654, 0.429659, 0.508137", \
+            "0.45315, 0.463346, 0.483736, 0.520729, 0.599174", \
+            "0.584453, 0.594635, 0.615, 0.651984, 0.730422" \
           );
         }
         fall_transition (delay) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.0444971, 0.0569156, 0.0817528, 0.132629, 0.230044", \
-            "0.0445701, 0.0569818, 0.0818052, 0.132692, 0.230097", \
-            "0.0447162, 0.0571142, 0.08191, 0.132818, 0.230203", \
-            "0.0451675, 0.0575383, 0.08228, 0.132909, 0.230155", \
-            "0.0488228, 0.0609473, 0.0851962, 0.134666, 0.230671" \
+            "0.0272826, 0.0358103, 0.0528656, 0.0925149, 0.191693", \
+            "0.0272852, 0.0358111, 0.052863, 0.0925281, 0.19166", \
+            "0.0272903, 0.0358128, 0.0528577, 0.0925546, 0.191595", \
+            "0.0272946, 0.0358156, 0.0528575, 0.0925513, 0.191681", \
+            "0.0273104, 0.0358285, 0.0528648, 0.0925296, 0.191568" \
           );
         }
       }
@@ -716,22 +716,22 @@ library (ivlsreg_typ_1p20V_3p30V_25C) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.217834, 0.230918, 0.257085, 0.303969, 0.402663", \
-            "0.24354, 0.256619, 0.282778, 0.329666, 0.428382", \
-            "0.294953, 0.308023, 0.334164, 0.38106, 0.479821", \
-            "0.392845, 0.405828, 0.431794, 0.478753, 0.577591", \
-            "0.554454, 0.561231, 0.574785, 0.619948, 0.718538" \
+            "0.281984, 0.292112, 0.312369, 0.353744, 0.449802", \
+            "0.307571, 0.317694, 0.33794, 0.379313, 0.475359", \
+            "0.358745, 0.368858, 0.389084, 0.430449, 0.526473", \
+            "0.468587, 0.478655, 0.498791, 0.540139, 0.63622", \
+            "0.632086, 0.641873, 0.661445, 0.70199, 0.797405" \
           );
         }
         rise_transition (delay) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.0313813, 0.0427129, 0.0653761, 0.119834, 0.25434", \
-            "0.0313866, 0.042718, 0.0653808, 0.11983, 0.254334", \
-            "0.0313972, 0.0427282, 0.0653902, 0.119822, 0.254322", \
-            "0.0316247, 0.0429335, 0.0655509, 0.11989, 0.2544", \
-            "0.0340994, 0.0449211, 0.0665645, 0.120125, 0.253579" \
+            "0.025229, 0.0358707, 0.057154, 0.112873, 0.250782", \
+            "0.0252246, 0.0358627, 0.0571388, 0.112866, 0.250779", \
+            "0.0252157, 0.0358466, 0.0571085, 0.112851, 0.250773", \
+            "0.0252489, 0.0358587, 0.0570782, 0.112835, 0.250751", \
+            "0.0258986, 0.0364473, 0.0575449, 0.112752, 0.250183" \
           );
         }
       }
@@ -742,22 +742,22 @@ library (ivlsreg_typ_1p20V_3p30V_25C) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.00846355, 0.00849752, 0.00856546, 0.00866923, 0.00877171", \
-            "0.00846339, 0.0084975, 0.00856572, 0.00866951, 0.00877195", \
-            "0.00846308, 0.00849746, 0.00856622, 0.00867006, 0.00877243", \
-            "0.00850816, 0.00854325, 0.00861341, 0.00871865, 0.00882406", \
-            "0.00862337, 0.00865801, 0.00872728, 0.0088361, 0.00893866" \
+            "0.00773261, 0.00777795, 0.00786865, 0.00801655, 0.00813368", \
+            "0.00782274, 0.00786762, 0.00795739, 0.0081046, 0.00822251", \
+            "0.008003, 0.00804696, 0.00813488, 0.0082807, 0.00840018", \
+            "0.00797206, 0.0080097, 0.00808499, 0.0082243, 0.00834696", \
+            "0.00797399, 0.00799838, 0.00804717, 0.00817462, 0.00829646" \
           );
         }
         fall_power (energy) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.00831702, 0.00832527, 0.00834177, 0.00847677, 0.00861521", \
-            "0.00831854, 0.00832633, 0.00834192, 0.00847707, 0.00861528", \
-            "0.00832158, 0.00832845, 0.0083422, 0.00847768, 0.00861544", \
-            "0.00830142, 0.00830449, 0.00831062, 0.00843904, 0.00857651", \
-            "0.00832629, 0.00831602, 0.00829548, 0.00840543, 0.00852985" \
+            "0.00785308, 0.00790357, 0.00800456, 0.00811867, 0.00823178", \
+            "0.00796864, 0.00801907, 0.00811991, 0.00823464, 0.00834772", \
+            "0.00819977, 0.00825005, 0.00835061, 0.00846659, 0.00857961", \
+            "0.00827794, 0.00832886, 0.0084307, 0.00854459, 0.00865511", \
+            "0.00837916, 0.00843024, 0.0085324, 0.00864574, 0.00875387" \
           );
         }
       }
@@ -775,44 +775,44 @@ library (ivlsreg_typ_1p20V_3p30V_25C) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.302721, 0.316526, 0.344136, 0.394156, 0.497444", \
-            "0.328646, 0.342452, 0.370066, 0.420092, 0.523381", \
-            "0.380496, 0.394306, 0.421925, 0.471965, 0.575257", \
-            "0.485537, 0.499345, 0.526962, 0.577052, 0.680387", \
-            "0.651282, 0.665127, 0.692818, 0.743021, 0.84638" \
+            "0.279906, 0.289595, 0.308972, 0.347834, 0.442257", \
+            "0.30572, 0.315408, 0.334784, 0.373645, 0.468068", \
+            "0.357349, 0.367035, 0.386407, 0.425268, 0.519692", \
+            "0.449369, 0.459037, 0.478374, 0.517204, 0.611597", \
+            "0.585275, 0.594853, 0.614009, 0.652686, 0.746976" \
           );
         }
         rise_transition (delay) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.0352143, 0.0466691, 0.0695789, 0.127235, 0.260891", \
-            "0.0351972, 0.0466546, 0.0695694, 0.127247, 0.260894", \
-            "0.035163, 0.0466254, 0.0695503, 0.127272, 0.260899", \
-            "0.0351514, 0.0466301, 0.0695874, 0.127379, 0.260917", \
-            "0.0353336, 0.0467825, 0.0696805, 0.127492, 0.261004" \
+            "0.0287528, 0.0391436, 0.0599253, 0.113919, 0.250917", \
+            "0.0287519, 0.0391432, 0.0599257, 0.113919, 0.250917", \
+            "0.0287502, 0.0391423, 0.0599266, 0.113918, 0.250916", \
+            "0.0288224, 0.0392035, 0.0599656, 0.113928, 0.250908", \
+            "0.0289784, 0.0393546, 0.060107, 0.114001, 0.250921" \
           );
         }
         cell_fall (delay) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.249495, 0.266368, 0.300114, 0.356274, 0.458168", \
-            "0.27629, 0.293177, 0.326952, 0.383134, 0.485033", \
-            "0.32988, 0.346796, 0.380628, 0.436853, 0.538762", \
-            "0.436114, 0.453075, 0.486997, 0.543253, 0.64512", \
-            "0.602837, 0.620322, 0.655291, 0.712165, 0.81415" \
+            "0.284121, 0.294313, 0.314695, 0.351681, 0.430159", \
+            "0.310109, 0.3203, 0.340682, 0.377674, 0.456152", \
+            "0.362085, 0.372275, 0.392657, 0.429662, 0.508139", \
+            "0.453152, 0.463348, 0.483738, 0.520731, 0.599175", \
+            "0.584454, 0.594636, 0.615001, 0.651986, 0.730424" \
           );
         }
         fall_transition (delay) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.0447348, 0.0572241, 0.0822028, 0.133165, 0.230585", \
-            "0.0448126, 0.0572971, 0.0822661, 0.133227, 0.230625", \
-            "0.0449682, 0.0574431, 0.0823929, 0.133351, 0.230706", \
-            "0.0454388, 0.0578699, 0.0827321, 0.133438, 0.230486", \
-            "0.0490031, 0.0611861, 0.0855521, 0.135203, 0.231013" \
+            "0.0272832, 0.0358108, 0.0528659, 0.092515, 0.191693", \
+            "0.0272857, 0.0358115, 0.0528633, 0.0925282, 0.19166", \
+            "0.0272907, 0.0358131, 0.052858, 0.0925548, 0.191595", \
+            "0.0272952, 0.0358161, 0.0528579, 0.0925514, 0.191681", \
+            "0.0273109, 0.035829, 0.0528651, 0.0925297, 0.191568" \
           );
         }
       }
@@ -824,22 +824,22 @@ library (ivlsreg_typ_1p20V_3p30V_25C) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.218218, 0.23135, 0.257613, 0.304576, 0.403318", \
-            "0.243947, 0.257075, 0.28333, 0.330299, 0.429061", \
-            "0.295405, 0.308525, 0.334764, 0.381745, 0.480549", \
-            "0.393313, 0.406338, 0.432388, 0.479421, 0.578293", \
-            "0.552432, 0.559596, 0.573924, 0.620722, 0.719321" \
+            "0.282962, 0.293091, 0.313349, 0.354724, 0.450781", \
+            "0.308507, 0.318631, 0.338878, 0.380251, 0.476294", \
+            "0.359598, 0.36971, 0.389935, 0.431304, 0.52732", \
+            "0.469466, 0.479537, 0.499677, 0.541023, 0.63711", \
+            "0.633208, 0.642995, 0.662568, 0.703126, 0.798548" \
           );
         }
         rise_transition (delay) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.0315015, 0.0428324, 0.0654943, 0.11992, 0.254396", \
-            "0.031508, 0.0428415, 0.0655085, 0.119913, 0.254392", \
-            "0.0315212, 0.0428598, 0.0655368, 0.119898, 0.254382", \
-            "0.0317132, 0.0430281, 0.065658, 0.119993, 0.254428", \
-            "0.0342975, 0.0450637, 0.0665961, 0.12018, 0.253581" \
+            "0.0252554, 0.0358815, 0.0571337, 0.112895, 0.250787", \
+            "0.0252459, 0.0358702, 0.0571188, 0.112877, 0.250783", \
+            "0.0252271, 0.0358477, 0.0570889, 0.11284, 0.250777", \
+            "0.0252548, 0.0358497, 0.0570393, 0.112848, 0.25076", \
+            "0.0259299, 0.0364645, 0.0575336, 0.112744, 0.250162" \
           );
         }
       }
@@ -850,22 +850,22 @@ library (ivlsreg_typ_1p20V_3p30V_25C) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.00846355, 0.00849752, 0.00856546, 0.00866923, 0.00877171", \
-            "0.00846339, 0.0084975, 0.00856572, 0.00866951, 0.00877195", \
-            "0.00846308, 0.00849746, 0.00856622, 0.00867006, 0.00877243", \
-            "0.00850816, 0.00854325, 0.00861341, 0.00871865, 0.00882406", \
-            "0.00862337, 0.00865801, 0.00872728, 0.0088361, 0.00893866" \
+            "0.00773261, 0.00777795, 0.00786865, 0.00801655, 0.00813368", \
+            "0.00782274, 0.00786762, 0.00795739, 0.0081046, 0.00822251", \
+            "0.008003, 0.00804696, 0.00813488, 0.0082807, 0.00840018", \
+            "0.00797206, 0.0080097, 0.00808499, 0.0082243, 0.00834696", \
+            "0.00797399, 0.00799838, 0.00804717, 0.00817462, 0.00829646" \
           );
         }
         fall_power (energy) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.00831702, 0.00832527, 0.00834177, 0.00847677, 0.00861521", \
-            "0.00831854, 0.00832633, 0.00834192, 0.00847707, 0.00861528", \
-            "0.00832158, 0.00832845, 0.0083422, 0.00847768, 0.00861544", \
-            "0.00830142, 0.00830449, 0.00831062, 0.00843904, 0.00857651", \
-            "0.00832629, 0.00831602, 0.00829548, 0.00840543, 0.00852985" \
+            "0.00785308, 0.00790357, 0.00800456, 0.00811867, 0.00823178", \
+            "0.00796864, 0.00801907, 0.00811991, 0.00823464, 0.00834772", \
+            "0.00819977, 0.00825005, 0.00835061, 0.00846659, 0.00857961", \
+            "0.00827794, 0.00832886, 0.0084307, 0.00854459, 0.00865511", \
+            "0.00837916, 0.00843024, 0.0085324, 0.00864574, 0.00875387" \
           );
         }
       }

@@ -44,22 +44,22 @@ module ivdfrbp2_1 (D0, D1, CLK, RESET_B, Q0, Q1, Q_N0, Q_N1);
 
     specify
         // each delay and limit at the middle index of every table axis
-        (posedge CLK => (Q0 : D0)) = (0.489896, 0.513938);
-        (negedge RESET_B => (Q0 : 1'b0)) = (0.21003);
-        (posedge CLK => (Q1 : D1)) = (0.491786, 0.514886);
-        (negedge RESET_B => (Q1 : 1'b0)) = (0.210233);
-        (posedge CLK => (Q_N0 : D0)) = (0.421325, 0.3791);
-        (negedge RESET_B => (Q_N0 : 1'b1)) = (0.334164);
-        (posedge CLK => (Q_N1 : D1)) = (0.421925, 0.380628);
-        (negedge RESET_B => (Q_N1 : 1'b1)) = (0.334764);
-        $width(posedge CLK, 0.252328, 0, notifier);
-        $width(negedge CLK, 0.247281, 0, notifier);
-        $width(negedge RESET_B, 0.171583, 0, notifier);
-        $setuphold(posedge CLK, posedge D0, 0.124277, -0.0968379, notifier_IQ0);
-        $setuphold(posedge CLK, negedge D0, 0.00298349, 0.0227125, notifier_IQ0);
-        $setuphold(posedge CLK, posedge D1, 0.124592, -0.0972199, notifier_IQ1);
-        $setuphold(posedge CLK, negedge D1, 0.00284671, 0.0232531, notifier_IQ1);
-        $recrem(posedge RESET_B, posedge CLK, 0.129774, -0.125962, notifier);
+        (posedge CLK => (Q0 : D0)) = (0.302096, 0.287237);
+        (negedge RESET_B => (Q0 : 1'b0)) = (0.303948);
+        (posedge CLK => (Q1 : D1)) = (0.302096, 0.287242);
+        (negedge RESET_B => (Q1 : 1'b0)) = (0.304801);
+        (posedge CLK => (Q_N0 : D0)) = (0.386403, 0.392654);
+        (negedge RESET_B => (Q_N0 : 1'b1)) = (0.389084);
+        (posedge CLK => (Q_N1 : D1)) = (0.386407, 0.392657);
+        (negedge RESET_B => (Q_N1 : 1'b1)) = (0.389935);
+        $width(posedge CLK, 0.164318, 0, notifier);
+        $width(negedge CLK, 0.201285, 0, notifier);
+        $width(negedge RESET_B, 0.181233, 0, notifier);
+        $setuphold(posedge CLK, posedge D0, 0.182661, -0.180244, notifier_IQ0);
+        $setuphold(posedge CLK, negedge D0, 0.134102, -0.131686, notifier_IQ0);
+        $setuphold(posedge CLK, posedge D1, 0.184408, -0.181198, notifier_IQ1);
+        $setuphold(posedge CLK, negedge D1, 0.129384, -0.131384, notifier_IQ1);
+        $recrem(posedge RESET_B, posedge CLK, 0.196474, -0.189224, notifier);
     endspecify
 endmodule
 `endcelldefine

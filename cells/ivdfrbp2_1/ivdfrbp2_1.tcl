@@ -49,5 +49,12 @@ foreach {pin from to} {D0 0.d 0.rinr D1 1.d 1.rinr RESET_B 1.z9 1.z9r} {
 foreach {pin from to} {Q0 0.q 0.qinv Q_N0 0.qn 0.qninv Q1 1.q 1.qinv Q_N1 1.qn 1.qninv} {
     stub_pin $pin $from $to $output 0.08 output
 }
-stub_pin CLK c.clk c.cinv [set ${paired}::middle] 0.08 input
+
+# CLK reaches down to 0.18 above the VSS contact's Metal1, so that a router's
+# Via1 lands on it clear of the cn track
+set middle [set ${paired}::middle]
+set x0 [expr {[logic::x c.clk] - 0.08}]
+set x1 [expr {[logic::x c.cinv] + 0.08}]
+template::rect metal1 $x0 [expr {$middle - 0.44}] $x1 [expr {$middle + 0.13}]
+template::pin CLK metal1 $x0 [expr {$middle - 0.44}] $x1 [expr {$middle + 0.13}] input signal
 template::finish
