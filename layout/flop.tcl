@@ -213,11 +213,17 @@ namespace eval flop::paired {
     variable cp_track 3.09
 
     # the middle tracks keep 0.42 from each other and as far from the clocks
-    # as they can
+    # as they can; reset and high sit higher for the input pins' vias
     variable low 1.22
     variable middle 1.64
-    variable reset 2.06
-    variable high 2.48
+    variable reset 2.14
+    variable high 2.56
+
+    # A router reaches an input pin with Via1 and Via2 stacked on the 1.68
+    # Metal3 track, the lowest whose Metal3 keeps 0.21 from the block's VDDH
+    # track (1.16 to 1.36). The Via2's Metal2 reaches 1.825, 0.21 below the
+    # reset track's via landings, and the D pins' Metal1 reaches up to it.
+    variable pin_top 1.83
 
     # reach of a vertical to the contacts of the narrowest devices
     variable bottom 0.70
@@ -251,7 +257,7 @@ namespace eval flop::paired {
 # and reverse mirrors the bit, whose clock columns face the clock pair.
 proc flop::paired_bit {prefix index reverse} {
     namespace upvar paired cn_track cn_track cp_track cp_track low low \
-        middle middle reset reset high high bottom bottom top top \
+        middle middle reset reset high high bottom bottom top top pin_top pin_top \
         pin_stub pin_stub input_stub input_stub output_n_width output_n output_p_width output_p \
         q_n_width q_n q_p_width q_p drive_n_width drive_n drive_p_width drive_p
     set p $prefix
@@ -387,7 +393,7 @@ proc flop::paired_bit {prefix index reverse} {
 
     # D pin, with a stub over the uncontacted node beside it
     logic::pad ${p}d both $low $d
-    logic::vertical ${p}d $d $flop::pin_bottom $low $flop::pin_half
+    logic::vertical ${p}d $d $flop::pin_bottom $pin_top $flop::pin_half
     logic::wire m1 $d $input_stub ${p}d ${p}rinr
 }
 

@@ -51,10 +51,13 @@ foreach {pin from to} {Q0 0.q 0.qinv Q_N0 0.qn 0.qninv Q1 1.q 1.qinv Q_N1 1.qn 1
 }
 
 # CLK reaches down to 0.18 above the VSS contact's Metal1, so that a router's
-# Via1 lands on it clear of the cn track
+# Via1 lands on it clear of the cn track, and up to 0.18 below the pad of cn
+# on the pair lane
 set middle [set ${paired}::middle]
 set x0 [expr {[logic::x c.clk] - 0.08}]
 set x1 [expr {[logic::x c.cinv] + 0.08}]
-template::rect metal1 $x0 [expr {$middle - 0.44}] $x1 [expr {$middle + 0.13}]
-template::pin CLK metal1 $x0 [expr {$middle - 0.44}] $x1 [expr {$middle + 0.13}] input signal
+set y0 [expr {$middle - 0.44}]
+set y1 [expr {[set ${paired}::pair_lane] - 0.13 - 0.18}]
+template::rect metal1 $x0 $y0 $x1 $y1
+template::pin CLK metal1 $x0 $y0 $x1 $y1 input signal
 template::finish
