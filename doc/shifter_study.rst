@@ -27,7 +27,7 @@ ivls_lh_1 is a cross-coupled up-shifter. A and its lv inverse A_N drive two hv N
      - 1.00/0.45
      - 1
 
-The study sets VDDL_min, the lowest VDD at which the up-shifters are specified, measures how far the square-law contention condition lies from ngspice for this circuit, and puts the measure set of the ivlsreg cells beside the kit's own cells. ``make study`` writes the three tables to build/study (contention.txt, minimum_vddl.txt and kit_cells.txt), and CI runs it. Every study figure below is from ``make study`` on commit 6ca4af8, and every figure of a signoff bench from ``signoff run signoff/ivlsreg.toml --only spec`` on the same commit, both on the extracted netlists that ``signoff extract`` writes unless a table says otherwise.
+The study sets VDDL_min, the lowest VDD at which the up-shifters are specified, measures how far the square-law contention condition lies from ngspice for this circuit, and puts the measure set of the ivlsreg cells beside the kit's own cells. ``make study`` writes the three tables to build/study (contention.txt, minimum_vddl.txt and kit_cells.txt), and CI runs it. Every study figure below is from ``make study`` on commit 6ca4af8, and every figure of a signoff bench from ``signoff run signoff/ivlsreg.toml --only spec`` on the same commit, both on the extracted netlists that ``signoff extract`` writes, except the clock-energy figures, whose run is named with them.
 
 Minimum VDDL
 ------------
@@ -247,37 +247,65 @@ Both cells settle at the rails. At the three corners the VOH drop is 0 mV for bo
 
 At both points sg13g2_LevelUp's X stays below 25 uV through the high hold, so it fails outright, not by a late edge.
 
-ivlsdfrbp_1 does the work of a sg13g2_dfrbp_1 followed by a sg13g2_LevelUp, so its CLK to Q is set beside the sum of the two. ivdfrbp2_1 is set beside sg13g2_dfrbp_1, the slower of its two bits against the kit's one.
+ivlsdfrbp_1 does the work of a sg13g2_dfrbp_1 followed by a sg13g2_LevelUp, so its CLK to Q is set beside the sum of the two.
 
-.. list-table:: flip-flops, CLK to Q
+.. list-table:: ivlsdfrbp_1, CLK to Q
    :header-rows: 1
 
    * - corner
      - sg13g2_dfrbp_1 rise / fall
-     - ivdfrbp2_1 rise / fall
-     - ratio
      - ivlsdfrbp_1 rise / fall
      - against dfrbp_1 plus LevelUp
    * - typ
      - 0.201 / 0.199
-     - 0.427 / 0.453
-     - 2.13 / 2.28
      - 0.813 / 1.437
      - 1.09 / 1.72
    * - slow
      - 0.306 / 0.309
-     - 0.683 / 0.728
-     - 2.23 / 2.36
      - 1.457 / 2.467
      - 0.89 / 1.58
    * - fast
      - 0.137 / 0.138
-     - 0.283 / 0.301
-     - 2.07 / 2.18
      - 0.489 / 0.911
      - 1.15 / 1.63
 
-ivdfrbp2_1's CLK to Q is more than twice the kit's, because each slave NAND of 0.42 um devices drives the Q inverter and its own feedback, where the kit buffers Q from the slave node. ivlsdfrbp_1's fall is slow for the same reason as ivls_lh_1's. sg13g2_inv_1 takes 0.062 ns to rise and 0.057 ns to fall at typ (0.084 and 0.077 at slow, 0.047 and 0.045 at fast). No ivlsreg cell has a bare lv output inverter yet, so it has no ratio.
+ivlsdfrbp_1's fall is slow for the same reason as ivls_lh_1's. sg13g2_inv_1 takes 0.062 ns to rise and 0.057 ns to fall at typ (0.084 and 0.077 at slow, 0.047 and 0.045 at fast). No ivlsreg cell has a bare lv output inverter yet, so it has no ratio.
+
+ivdfrbp2_1 is set beside two sg13g2_dfrbp_1 in the clock_energy bench (benches/clock_energy.sp, written by benches/clock_energy.tcl). Each cell group has its own VDD and CLK source with the same waveform, a 0.1 ns ramp with a 5 ns period, and 10 fF on every Q and Q_N. The first clock edges move D both ways for CLK to Q. Then RESET_B is high and D is held at each value for four periods, with every output settled, and the costlier value is taken. The energy per bit is the energy drawn from VDD over the four periods plus VDD times the charge that the CLK source gives on each rising edge, over four periods and the number of bits. The figures below are from ``signoff sim signoff/ivlsreg.toml clock_energy`` on commit COMMIT_REDRAW, after ivdfrbp2_1 was redrawn (doc/cells.rst). Energies are in fJ per bit, delays in ns, the slower bit of ivdfrbp2_1 against sg13g2_dfrbp_1.
+
+.. list-table:: ivdfrbp2_1 against sg13g2_dfrbp_1, clock energy and CLK to Q
+   :header-rows: 1
+
+   * - corner
+     - ivdfrbp2_1 energy (VDD + CLK pin)
+     - sg13g2_dfrbp_1 energy (VDD + CLK pin)
+     - energy ratio (at most 0.9)
+     - ivdfrbp2_1 CLK to Q rise / fall
+     - sg13g2_dfrbp_1 CLK to Q rise / fall
+     - delay ratios (goal at most 1.3)
+   * - typ
+     - 20.25 (17.90 + 2.36)
+     - 26.43 (21.65 + 4.78)
+     - 0.766
+     - 0.242 / 0.225
+     - 0.201 / 0.199
+     - 1.20 / 1.13
+   * - slow
+     - 16.33 (14.48 + 1.85)
+     - 21.29 (17.56 + 3.73)
+     - 0.767
+     - 0.378 / 0.350
+     - 0.306 / 0.309
+     - 1.23 / 1.13
+   * - fast
+     - 24.78 (21.84 + 2.95)
+     - 32.61 (26.61 + 6.00)
+     - 0.760
+     - 0.164 / 0.153
+     - 0.137 / 0.138
+     - 1.20 / 1.11
+
+Before the redraw the same bench gave 34.35, 27.80 and 41.64 fJ (ratios 1.300, 1.306 and 1.277) and CLK to Q ratios of 2.07 to 2.36 (on commit a82c1d2). The shared clock pair halves the CLK pin's share against two kit flops, and the rest of the saving is on the clock nets: cp and cn now carry 6.3 and 7.0 fF of wiring, 0.34 fF of it between them, against 12.9 and 9.9 fF with 5.9 fF between them before. The aim of 0.7 is not reached. Each clock track still runs about 18 um, past the input gate between the master's clocked columns and the clock pair, and a scratch run of the schematic with the clock wiring halved by hand, not kept, gave about 0.6.
 
 .. list-table:: area
    :header-rows: 1
@@ -291,9 +319,9 @@ ivdfrbp2_1's CLK to Q is more than twice the kit's, because each slave NAND of 0
      - sg13g2_LevelUp, 65.3
      - 0.83
    * - ivdfrbp2_1
-     - 92.53
+     - 105.24
      - two sg13g2_dfrbp_1, 105.24
-     - 0.88
+     - 1.00
    * - ivlsdfrbp_1
      - 83.46
      - sg13g2_dfrbp_1 and sg13g2_LevelUp, 117.92

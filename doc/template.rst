@@ -150,7 +150,7 @@ Thin-oxide logic with more than a few transistors (the flip-flops) is drawn by l
      - M1.c1 taken across the row, which leaves 0.18 to the middle lanes
    * - middle lanes
      - Metal1 and Metal2
-     - y = 1.16 (RESET_B), 1.58 (cp), 2.06 (cn), 2.54 (cp)
+     - flop::bit: y = 1.16 (RESET_B), 1.58 (cp), 2.06 (cn), 2.54 (cp); flop::paired_bit: 1.22, 1.64, 2.14 (RESET_B), 2.56, with cn at 0.69 and cp at 3.09
      - a poly contact with a Via1 on it sits on each lane; lanes carrying the two pieces of one split gate are 0.48 apart, so that the pieces keep Gat.b
    * - Via1
      - Via1
@@ -158,10 +158,12 @@ Thin-oxide logic with more than a few transistors (the flip-flops) is drawn by l
      - Magic cuts the via in the area and takes it as the landing on both metals, and Metal2 tracks 0.42 apart keep Mn.b with landings 0.21 tall
    * - pins
      - Metal1
-     - 0.16 wide, crossing a line of the 0.48 grid; input pins reach down to y = 0.55
-     - the cell's Metal2 lies between y = 0.69 and 3.19, so a router can land a Via1 on each pin below it
+     - crossing a line of the 0.48 grid; flop::bit input pins are 0.26 wide from y = 0.55 up, flop::paired_bit input pins 0.26 wide from 0.55 to 1.83
+     - a router must reach Metal3 at y = 1.57 or more, or 0.95 or less, to keep clear of the VDDH stripe of either row orientation; below flop::bit's Metal2 it lands a Via1 low, and on flop::paired_bit's pins it stacks a Via1 and a Via2 at 1.68, under RESET_B's track
 
-A clocked gate of a transmission-gate flip-flop has cn on one row and cp on the other, so its poly is cut in the middle and each piece reaches its own lane. Both clocks' pieces must reach a lane in the order of their rows in every split column, and the master and slave use the two clocks the other way round, so cp runs on two Metal2 tracks (1.58 and 2.54) on either side of cn. The clock pair joins them at its cp node.
+A clocked gate of a transmission-gate flip-flop has cn on one row and cp on the other, so its poly is cut in the middle and each piece reaches its own lane. Both clocks' pieces must reach a lane in the order of their rows in every split column, and the master and slave use the two clocks the other way round, so cp runs on two Metal2 tracks (1.58 and 2.54) on either side of cn. The clock pair joins them at its cp node. That is flop::bit, which ivlsdfrbp_1 uses.
+
+cp and cn switch in opposite directions, so a long run of the two side by side charges their coupling twice each period. flop::paired_bit, which ivdfrbp2_1 uses, avoids the split poly instead. Each clocked column holds a latch's transmission-gate device on one row and the same latch's feedback device on the other, which take the same clock (the master's transmission-gate NMOS and its feedback PMOS, both on cn, for example), so its poly is whole and its pad can sit on any lane. cn then runs on one Metal2 track over the NMOS row (y = 0.69) and cp on one over the PMOS row (y = 3.09), with the static RESET_B and data tracks between them.
 
 hv stage of the up-shifters
 ---------------------------

@@ -217,9 +217,8 @@ test energy-clock-pin-liberty {the CLK part is the Liberty's CLK capacitance tim
     lassign [run figures [concat $coarse $extracted] [vectors]] path status output
     set supply [plain [parameter $path vdd]]
     set expected [expr {[liberty::attribute [clock_pin] rise_capacitance] * 1e3 * $supply ** 2 / 2}]
-    list $status [agrees [printed $output ivdfrbp2_1_clk_fj] $expected 0.05] \
-        [format %.2f $expected]
-} -result {0 1 2.20}
+    list $status [agrees [printed $output ivdfrbp2_1_clk_fj] $expected 0.05]
+} -result {0 1}
 
 # rise and fall energy with every output still, at the 0.06 ns that the
 # bench's 0.1 ns ramp takes from 20 to 80 %

@@ -5,7 +5,7 @@ ivlsreg is a cell kit for IHP SG13G2 with which 1.2 V control logic drives 3.3 V
 | cell | function | area (um2) | nearest kit area (um2) | status |
 |---|---|---|---|---|
 | ivls_lh_1 | X = A, VDD to VDDH | 54.43 | 65.3 (sg13g2_LevelUp) | layout, schematic, LEF, Liberty, Verilog, measure set |
-| ivdfrbp2_1 | two D flip-flops with reset, Q and Q_N | 92.53 | 105.24 (two sg13g2_dfrbp_1) | as above |
+| ivdfrbp2_1 | two D flip-flops with reset, Q and Q_N | 105.24 | 105.24 (two sg13g2_dfrbp_1) | as above, and 0.77 of two sg13g2_dfrbp_1's clock energy |
 | ivlsdfrbp_1 | D flip-flop with reset, Q on VDDH | 83.46 | 117.92 (sg13g2_dfrbp_1 and sg13g2_LevelUp) | as above |
 
 Areas are signoff's CELL.area_um2 (the cell boundary) from the run recorded in doc/ci_time.rst. doc/cells.rst describes each cell with its pins and measured figures.

@@ -27,30 +27,30 @@ Both registers load on rising edges, so strobe must keep clear of a writing clk 
 
 | limit | value (ns) | the shadow register loads |
 |---|---|---|
-| t_clk_strobe, least time from a writing clk edge to strobe | 1.01 | the new word |
-| t_strobe_clk, least time from strobe to the next writing clk edge | -0.16 | the old word |
+| t_clk_strobe, least time from a writing clk edge to strobe | 0.77 | the new word |
+| t_strobe_clk, least time from strobe to the next writing clk edge | -0.11 | the old word |
 
-t_strobe_clk is negative because the staging register's CLK to Q is longer than the shadow register's hold time. A writing clk edge may therefore come up to 0.16 ns before strobe and the old word is still loaded. Put the other way, strobe must not rise between 0.16 ns and 1.01 ns after a writing clk edge.
+t_strobe_clk is negative because the staging register's CLK to Q is longer than the shadow register's hold time. A writing clk edge may therefore come up to 0.11 ns before strobe and the old word is still loaded. Put the other way, strobe must not rise between 0.11 ns and 0.77 ns after a writing clk edge.
 
 Each limit is the least time at which the shadow flop's setup or hold check is met with a margin of 0.10 ns, rounded up to 10 ps. The margin stands for the skew between the drivers of clk and strobe outside the block and for on-chip variation, neither of which the analysis sees. clk and strobe are taken as driven by sg13g2_buf_2, whose delay is part of each arrival. The terms below are those of the worst path of the routed block (build/block/shadow_register.v with its SPEF, from `make block`).
 
 | term (ns) | t_clk_strobe at slow | t_strobe_clk at fast |
 |---|---|---|
-| clk arrival at the staging flop | 0.087 | 0.039 |
-| CLK to Q of the staging flop | 0.729 (Q rising) | 0.292 (Q falling) |
+| clk arrival at the staging flop | 0.093 | 0.040 |
+| CLK to Q of the staging flop | 0.425 (Q rising) | 0.146 (Q falling) |
 | wire from staging Q to shadow D | 0.001 | 0.001 |
-| strobe arrival at the shadow flop | 0.094 | 0.041 |
-| setup or hold of the shadow flop | 0.178 (setup) | 0.016 (hold) |
+| strobe arrival at the shadow flop | 0.100 | 0.044 |
+| setup or hold of the shadow flop | 0.246 (setup) | -0.071 (hold) |
 | margin | 0.10 | 0.10 |
-| least time | 1.001 | -0.174 |
+| least time | 0.766 | -0.114 |
 
-t_clk_strobe is the clk arrival plus CLK to Q plus the wire, less the strobe arrival, plus setup and the margin. t_strobe_clk is the strobe arrival plus hold and the margin, less the clk arrival, CLK to Q and the wire. t_clk_strobe is set by the slow corner, where CLK to Q is longest, and t_strobe_clk by the fast corner, where it is shortest. Derived at the slow corner alone, t_strobe_clk would be -0.61 ns, which the fast corner misses by 0.44 ns. The limits are kept for the scripts in block/strobe_limits.tcl.
+t_clk_strobe is the clk arrival plus CLK to Q plus the wire, less the strobe arrival, plus setup and the margin. t_strobe_clk is the strobe arrival plus hold and the margin, less the clk arrival, CLK to Q and the wire. t_clk_strobe is set by the slow corner, where CLK to Q is longest, and t_strobe_clk by the fast corner, where it is shortest. Derived at the slow corner alone, t_strobe_clk would be -0.48 ns, which the fast corner misses by 0.36 ns. The limits are kept for the scripts in block/strobe_limits.tcl.
 
 | corner | t_clk_strobe slack (ns) | t_strobe_clk slack (ns) |
 |---|---|---|
-| typ | 0.363 | 0.177 |
-| slow | 0.009 | 0.452 |
-| fast | 0.561 | 0.014 |
+| typ | 0.268 | 0.143 |
+| slow | 0.004 | 0.365 |
+| fast | 0.412 | 0.004 |
 
 ## Static timing
 
@@ -91,7 +91,7 @@ block/simulate.tcl takes the netlist, the SDF and optionally another reference m
 | write 0ff0, then write f00f with the clk edge t_strobe_clk after strobe | en_h is 0ff0, then f00f after the next strobe |
 | reset, release, strobe | outputs cleared, then valid_h set with en_h 0000 |
 
-Icarus does not evaluate $setup or $hold, so the two limit cases rest on propagation delays alone. In the netlist the staging Q changes one CLK to Q after clk reaches the staging flops (0.41 to 0.44 ns at typ), and Icarus takes the new word for any strobe that reaches the shadow flops after that and the old word for any strobe before it. Setup and hold are held by the static timing only. The reference model has no delays, so the testbench moves its clk edge to the middle of the window between the two limits, where the limit cases fall on the side that the port table promises.
+Icarus does not evaluate $setup or $hold, so the two limit cases rest on propagation delays alone. In the netlist the staging Q changes one CLK to Q after clk reaches the staging flops (0.23 to 0.26 ns at typ), and Icarus takes the new word for any strobe that reaches the shadow flops after that and the old word for any strobe before it. Setup and hold are held by the static timing only. The reference model has no delays, so the testbench moves its clk edge to the middle of the window between the two limits, where the limit cases fall on the side that the port table promises.
 
 Icarus reads the SDF that OpenSTA writes. It reports the empty typical values of VOLTAGE and TEMPERATURE in the header as errors, skips the TIMINGCHECK entries with a warning, and drops the `ifnone` edge paths of the kit's models (among them the S input of sg13g2_mux2_1) at compile time. The runner accepts exactly those messages and fails on any other SDF message.
 
@@ -146,8 +146,8 @@ gds.py reads the routed DEF through the platform's layer map, empties each maste
 
 | figure | value |
 |---|---|
-| instances | 53 cells and 582 fill cells |
-| utilisation | 58 % (2840 um2 of 4899 um2) |
-| routed wire | 2426 um, 494 vias |
+| instances | 53 cells and 531 fill cells |
+| utilisation | 62 % (3014 um2 of 4899 um2) |
+| routed wire | 2381 um, 542 vias |
 | detailed routing violations | 0 |
-| signoff routed | drc/KLayout no violation, lvs 1334 devices match |
+| signoff routed | drc/KLayout no violation, lvs 1398 devices match |
