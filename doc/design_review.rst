@@ -216,11 +216,11 @@ Found while drawing the flip-flops and routing the block
    * - F5
      - ivdfrbp2_1's shared clock pair drove cp and cn across the whole cell on adjacent Metal2 tracks (12.9 and 9.9 fF of wire and coupling, 5.9 fF of it between the two, against 2.2 and 1.9 fF a bit in sg13g2_dfrbp_1), and the two switch in opposite directions. The cell drew 1.28 to 1.31 times sg13g2_dfrbp_1's clock energy per bit, and its CLK to Q was 2.1 to 2.4 times as long, because each slave NAND of 0.42 um devices drove the Q inverter and its feedback directly.
      - ivdfrbp2_1 redrawn with flop::paired_bit: each clocked poly is whole, cn and cp run on one Metal2 track each, 2.4 um apart with static nets between them (6.3 and 7.0 fF, 0.34 fF between them), the clocked feedback devices are 0.30 um, and Q leaves on one inverter after a slave transmission gate driven by a 0.88/1.24 um inverter.
-     - The row clock_energy_dfrbp2, met at 0.760 to 0.767, and the CLK to Q ratios at 1.11 to 1.23 against the goal of 1.3, from the clock_energy bench (``signoff sim`` on commit COMMIT_REDRAW; doc/shifter_study.rst).
+     - The row clock_energy_dfrbp2, met at 0.760 to 0.767, and the CLK to Q ratios at 1.11 to 1.23 against the goal of 1.3, from the clock_energy bench (``signoff sim`` on commit f285415; doc/shifter_study.rst).
    * - F6
      - The block's VDDH Metal3 stripe lies at y = 1.16 to 1.36 of an R0 row and 2.42 to 2.62 of a flipped one, so a Via2 can sit on a cell only where its Metal3 lands at cell y 1.57 or more, or 0.95 or less. The redrawn ivdfrbp2_1 first put cn on Metal2 at y = 0.69 under its input pins and RESET_B at 2.06 above them, and the router ended with about 100 Metal2 violations at those pins (and found no access to CLK at all).
      - RESET_B's track moved to 2.14 and the high lane to 2.56, the D pins reach up to 1.83 and CLK down to 1.20, so that a Via1 and a Via2 stack on each pin at 1.68.
-     - ``make block`` with no routing violation and signoff routed passing, on commit COMMIT_REDRAW.
+     - ``make block`` with no routing violation and signoff routed passing, on commit f285415.
 
 Review of the study, the flop repair and the Monte Carlo rows
 -------------------------------------------------------------

@@ -271,7 +271,7 @@ ivlsdfrbp_1 does the work of a sg13g2_dfrbp_1 followed by a sg13g2_LevelUp, so i
 
 ivlsdfrbp_1's fall is slow for the same reason as ivls_lh_1's. sg13g2_inv_1 takes 0.062 ns to rise and 0.057 ns to fall at typ (0.084 and 0.077 at slow, 0.047 and 0.045 at fast). No ivlsreg cell has a bare lv output inverter yet, so it has no ratio.
 
-ivdfrbp2_1 is set beside two sg13g2_dfrbp_1 in the clock_energy bench (benches/clock_energy.sp, written by benches/clock_energy.tcl). Each cell group has its own VDD and CLK source with the same waveform, a 0.1 ns ramp with a 5 ns period, and 10 fF on every Q and Q_N. The first clock edges move D both ways for CLK to Q. Then RESET_B is high and D is held at each value for four periods, with every output settled, and the costlier value is taken. The energy per bit is the energy drawn from VDD over the four periods plus VDD times the charge that the CLK source gives on each rising edge, over four periods and the number of bits. The figures below are from ``signoff sim signoff/ivlsreg.toml clock_energy`` on commit COMMIT_REDRAW, after ivdfrbp2_1 was redrawn (doc/cells.rst). Energies are in fJ per bit, delays in ns, the slower bit of ivdfrbp2_1 against sg13g2_dfrbp_1.
+ivdfrbp2_1 is set beside two sg13g2_dfrbp_1 in the clock_energy bench (benches/clock_energy.sp, written by benches/clock_energy.tcl). Each cell group has its own VDD and CLK source with the same waveform, a 0.1 ns ramp with a 5 ns period, and 10 fF on every Q and Q_N. The first clock edges move D both ways for CLK to Q. Then RESET_B is high and D is held at each value for four periods, with every output settled, and the costlier value is taken. The energy per bit is the energy drawn from VDD over the four periods plus VDD times the charge that the CLK source gives on each rising edge, over four periods and the number of bits. The figures below are from ``signoff sim signoff/ivlsreg.toml clock_energy`` on commit f285415, after ivdfrbp2_1 was redrawn (doc/cells.rst). Energies are in fJ per bit, delays in ns, the slower bit of ivdfrbp2_1 against sg13g2_dfrbp_1.
 
 .. list-table:: ivdfrbp2_1 against sg13g2_dfrbp_1, clock energy and CLK to Q
    :header-rows: 1
