@@ -16,7 +16,7 @@ LIBRARY_fast := ivlsreg_fast_1p32V_3p60V_m40C
 CHAR_SOURCES := $(wildcard char/*.tcl) .spiceinit
 
 .DELETE_ON_ERROR:
-.PHONY: all layout extract characterise verilog lef lib block study test tests signoff clean
+.PHONY: all layout extract characterise verilog lef lib block study test tests signoff mismatch clean
 
 all: layout characterise verilog block study
 
@@ -144,6 +144,11 @@ tests: layout extract block
 
 signoff: layout block
 	@$(call timed,signoff,signoff run signoff/ivlsreg.toml)
+
+# failing samples by seed and the statistics of each Monte Carlo row, read from
+# the samples that the last signoff run left
+mismatch:
+	@tclsh tools/mismatch.tcl signoff/ivlsreg.toml $(BUILD)/signoff/ivlsreg/spec
 
 clean:
 	rm -rf $(BUILD)

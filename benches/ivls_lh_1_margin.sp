@@ -101,7 +101,8 @@ while searching
   destroy all
 end
 
-* a sample at a search limit prints no margin, which fails the row in signoff
+* a sample at a search limit prints no margin, and signoff then fails the row as not
+* measured instead of leaving the sample out
 if high_switches and low_fails
   let margin_mv = (centre - high)*1e3
   echo margin_mv = $&margin_mv

@@ -14,8 +14,9 @@ Vvddh vddh 0 {vddh}
 Vvss vss 0 0
 * A crosses VDD/2 at 0.15 ns and 12.2 ns, and the run ends 10 ns after the second crossing.
 * A stays high 2 ns past the rising edge's 10 ns window, because a latch that has not settled
-* falls early: with A falling right at the end of the window, the fall took 1.8 ns where a
-* settled latch takes 9.5 ns (nominal, ss, 0.8675 V); 2 ns later it is within 0.1 %
+* falls early: with A falling right at the end of the window, the extracted cell fell in 1.8 ns
+* where it takes 9.5 ns once settled (nominal, ss, -40 C, VDD 0.8675 V); with the 2 ns the
+* fall is within 0.1 % of the settled one at ss and sf
 Va a 0 pulse(0 {vdd} 100p 100p 100p 11.95n 100n)
 Xdut a x vdd vddh vss ivls_lh_1
 Cload x 0 10f
