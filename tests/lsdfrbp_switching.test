@@ -14,27 +14,29 @@ file delete $folder
 file mkdir $folder
 
 # a copy of the switching bench on the schematic at ss, -40 C and supply vdd,
-# with v(clk) and v(q) written out after tran and any further edits applied
+# with v(clk), v(q) and v(xdut.s) written out after tran and any further edits applied
 proc deck {name vdd {edits {}}} {
     global root folder
     lappend edits {^\.param vdd=\S+ vddh=\S+$} ".temp -40\n.param vdd=$vdd vddh=3.6" \
-        {^tran .*$} "&\nset wr_singlescale\nset wr_vecnames\nwrdata $folder/wave_$name.txt v(clk) v(q)"
+        {^tran .*$} "&\nset wr_singlescale\nset wr_vecnames\nwrdata $folder/wave_$name.txt v(clk) v(q) v(xdut.s)"
     return [edited $root/benches/ivlsdfrbp_1_switching.sp $folder/deck_$name.sp $edits]
 }
 
-# printed delays in ns against the waveform, from the first and second CLK rise
+# printed delays in ns against the waveform: Q rising and the slave node from the
+# first CLK rise, Q falling from the second
 proc disagreements {name output} {
     set rows [wave $::folder/wave_$name.txt]
     set clk_mid [expr {[parameter $::folder/deck_$name.sp vdd] / 2}]
     set q_mid [expr {[parameter $::folder/deck_$name.sp vddh] / 2}]
     lassign [crossings $rows 1 $clk_mid rise] first second
     set report {}
-    foreach edge {rise fall} clk [list $first $second] {
-        set measured [expr {([crossing $rows 2 $q_mid $edge $clk] - $clk) * 1e9}]
-        set shown [printed $output tpd_$edge]
+    foreach figure {rise fall slave} column {2 2 3} level [list $q_mid $q_mid $clk_mid] \
+        edge {rise fall rise} clk [list $first $second $first] {
+        set measured [expr {([crossing $rows $column $level $edge $clk] - $clk) * 1e9}]
+        set shown [printed $output tpd_$figure]
         if {![string is double -strict $shown]
             || abs($shown - $measured) > max(0.01 * $measured, 0.005)} {
-            lappend report [format "%s printed %s ns, waveform %.4f ns" $edge $shown $measured]
+            lappend report [format "%s printed %s ns, waveform %.4f ns" $figure $shown $measured]
         }
     }
     return $report
