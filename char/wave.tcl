@@ -1,10 +1,10 @@
 namespace eval wave {}
 
 # rows of a wrdata file written with wr_singlescale and wr_vecnames; the first
-# row names the columns
-proc wave::read {path} {
+# row names the columns, and what names the file in messages
+proc wave::read {path {what waveform}} {
     if {![file readable $path]} {
-        error "no waveform file $path"
+        error "no $what file $path"
     }
     set channel [open $path]
     set names [gets $channel]
@@ -16,7 +16,16 @@ proc wave::read {path} {
         if {[string trim $line] eq ""} {
             continue
         }
-        if {[llength $line] != $columns || ![string is double -strict [lindex $line 0]]} {
+        set numbers [expr {[string is list $line] && [llength $line] == $columns}]
+        if {$numbers} {
+            foreach value $line {
+                if {![string is double -strict $value]} {
+                    set numbers 0
+                    break
+                }
+            }
+        }
+        if {!$numbers} {
             close $channel
             error "$path:$number: not a row of $columns numbers"
         }
@@ -24,7 +33,7 @@ proc wave::read {path} {
     }
     close $channel
     if {[llength $rows] < 2} {
-        error "$path holds no waveform"
+        error "$path holds no $what"
     }
     return [list $names $rows]
 }

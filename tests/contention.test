@@ -135,10 +135,10 @@ test sweep-short {a line short of a column fails, naming file and line} -body {
 
 test sweep-empty {a file of names and no rows fails} -body {
     contention::sweep [written empty.txt " v-sweep nmos pmos\n"]
-} -returnCodes error -result "[file join $folder empty.txt] holds no rows"
+} -returnCodes error -result "[file join $folder empty.txt] holds no sweep"
 
 test sweep-column {a column that the sweep lacks fails} -body {
-    set sweep [contention::sweep [written one.txt " v-sweep nmos\n 0.00 1e-12\n"]]
+    set sweep [contention::sweep [written one.txt " v-sweep nmos\n 0.00 1e-12\n 0.01 2e-12\n"]]
     contention::points $sweep pmos
 } -returnCodes error -result {the sweep has no column pmos, only nmos}
 

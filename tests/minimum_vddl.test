@@ -39,7 +39,7 @@ test threshold-missing {a missing sweep fails with its name} -body {
 
 test threshold-garbled {a garbled row fails with its line} -body {
     minimum_vddl::threshold $cases/hv_nmos_sweep_garbled.txt
-} -returnCodes error -match glob -result {*hv_nmos_sweep_garbled.txt:3: not a VGS and a current: 7.10000000e-01  2.0000000e-07x}
+} -returnCodes error -match glob -result {*hv_nmos_sweep_garbled.txt:3: not a row of 2 numbers}
 
 # an operating point at the threshold found at ss and -40 C
 test threshold-operating-point {the found VGS gives 100 nA per square within 1 %} -body {

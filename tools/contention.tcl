@@ -112,40 +112,9 @@ proc contention::examples {} {
 
 # sweeps and fits
 
-# names and rows of a DC sweep that wrdata wrote with wr_singlescale and
-# wr_vecnames
+# names and rows of a DC sweep that wrdata wrote
 proc contention::sweep {path} {
-    if {![file readable $path]} {
-        error "no sweep file $path"
-    }
-    set channel [open $path]
-    set names [gets $channel]
-    set rows {}
-    set number 1
-    while {[gets $channel line] >= 0} {
-        incr number
-        if {[string trim $line] eq ""} {
-            continue
-        }
-        set numbers [expr {[string is list $line] && [llength $line] == [llength $names]}]
-        if {$numbers} {
-            foreach value $line {
-                if {![string is double -strict $value]} {
-                    set numbers 0
-                }
-            }
-        }
-        if {!$numbers} {
-            close $channel
-            error "$path:$number: not a row of [llength $names] numbers"
-        }
-        lappend rows $line
-    }
-    close $channel
-    if {![llength $rows]} {
-        error "$path holds no rows"
-    }
-    return [list $names $rows]
+    wave::read $path sweep
 }
 
 # {|VGS| current} pairs of one column of a sweep

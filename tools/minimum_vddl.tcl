@@ -42,31 +42,14 @@ proc minimum_vddl::deck {name edits} {
 
 # rows {VGS current} of a sweep that wrdata wrote, under a line of names
 proc minimum_vddl::sweep {path} {
-    if {![file readable $path]} {
-        error "no sweep file $path"
+    lassign [wave::read $path sweep] names rows
+    if {[llength $names] != 2} {
+        error "$path has [llength $names] columns, not a VGS and a current"
     }
-    set channel [open $path]
-    set lines [split [read $channel] \n]
-    close $channel
-    set rows {}
-    set number 0
-    foreach line $lines {
-        incr number
-        if {$number == 1 || [string trim $line] eq ""} {
-            continue
+    foreach row [lrange $rows 1 end] previous [lrange $rows 0 end-1] {
+        if {[lindex $row 0] <= [lindex $previous 0]} {
+            error "$path: VGS does not rise after [lindex $previous 0] V"
         }
-        if {[llength $line] != 2
-            || ![string is double -strict [lindex $line 0]]
-            || ![string is double -strict [lindex $line 1]]} {
-            error "$path:$number: not a VGS and a current: [string trim $line]"
-        }
-        if {[llength $rows] && [lindex $line 0] <= [lindex $rows end 0]} {
-            error "$path:$number: VGS does not rise"
-        }
-        lappend rows $line
-    }
-    if {[llength $rows] < 2} {
-        error "$path holds no sweep"
     }
     return $rows
 }
