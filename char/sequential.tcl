@@ -763,10 +763,13 @@ proc sequential::arcs {cell corner trials waves clock_energies} {
 
 # The least passing value, bracketed by widening steps and closed to the
 # resolution. Near the edge a metastable bit is late by about tau ln (1 /
-# distance), which places the next probe when two delays are known.
+# distance), which places the next probe when two delays are known. The
+# keys become local variables of proposal and record (dict with), so that
+# a key must not take the name of one of their own, such as side or passed.
 proc sequential::search {name guess delta tau {floor ""}} {
     return [dict create name $name guess $guess delta $delta tau $tau floor $floor \
-        low "" high "" count 0 samples {} guided 0]
+        low "" high "" count 0 samples {} guided 0 \
+        state together sides together stand_in "" cleared {} unchecked {}]
 }
 
 proc sequential::settled {search} {
@@ -951,57 +954,72 @@ proc sequential::next_value {name} {
 
 # probes
 
-# Every output switches when its bit passes. Data takes the clock's slew,
-# because signoff drives both pins of a table over the clock slew alone at
-# that slew; at cells::data_slew the setup came out 20 ps early at 0.3 ns.
+# Every moving bit's outputs switch when it passes, and a static bit, given
+# as {static DATA STORED}, takes its data at the clock edge. Data takes the
+# clock's slew, because signoff drives both pins of a table over the clock
+# slew alone at that slew; at cells::data_slew the setup came out 20 ps
+# early at 0.3 ns.
 proc sequential::data_probe {cell corner kind probes slew} {
     variable lead
     set high [cells::level $cell CLK $corner]
     set start [dict create CLK 0 RESET_B $high]
     set state {}
     set expected {}
-    set offsets {}
+    set moves {}
     foreach bit [bits $cell] probe $probes {
+        set pin [dict get $bit data]
         lassign $probe edge value
+        if {$edge eq "static" && [llength $probe] == 3 && $value in {0 1} && [lindex $probe 2] in {0 1}} {
+            dict set start $pin [expr {$value ? $high : 0}]
+            lappend state [lindex $probe 2]
+            lappend expected $value
+            continue
+        }
+        if {$edge ni {rise fall} || [llength $probe] != 2 || ![string is double -strict $value]} {
+            error "$pin has no data probe '$probe'"
+        }
         set rise [expr {$edge eq "rise"}]
+        dict set start $pin [expr {$rise ? 0 : $high}]
         if {$kind eq "setup"} {
-            dict set start [dict get $bit data] [expr {$rise ? 0 : $high}]
             lappend state [expr {!$rise}]
             lappend expected $rise
-            lappend offsets [expr {-$value}]
+            lappend moves $pin [expr {-$value}] [expr {$rise ? $high : 0}]
         } else {
-            dict set start [dict get $bit data] [expr {$rise ? 0 : $high}]
             lappend state $rise
             lappend expected [expr {!$rise}]
-            lappend offsets $value
+            lappend moves $pin $value [expr {$rise ? $high : 0}]
         }
     }
     set before 0.0
-    foreach offset $offsets {
+    foreach {pin offset level} $moves {
         set before [expr {max($before, -$offset)}]
     }
     set loads [light_loads $cell]
     set trial [trial $cell $start $state $loads]
     set clock [expr {$lead + $before + [span $slew] / 2}]
     edge trial CLK $clock $high $slew
-    foreach bit [bits $cell] probe $probes offset $offsets {
-        set level [expr {[lindex $probe 0] eq "rise" ? $high : 0}]
-        edge trial [dict get $bit data] [expr {$clock + $offset}] $level $slew
+    foreach {pin offset level} $moves {
+        edge trial $pin [expr {$clock + $offset}] $level $slew
     }
     dict set trial expected $expected
     dict set trial reference $clock
     return $trial
 }
 
-# recovery and removal with D at 1 in every bit
-proc sequential::reset_probe {cell corner kind value slew} {
+# recovery and removal with D at 1 in every bit, or at the levels given
+proc sequential::reset_probe {cell corner kind value slew {levels ""}} {
     variable lead
     set high [cells::level $cell CLK $corner]
     set start [dict create CLK 0 RESET_B 0]
+    if {$levels eq ""} {
+        set levels [lrepeat [llength [bits $cell]] 1]
+    }
     set state {}
-    foreach bit [bits $cell] {
-        dict set start [dict get $bit data] $high
+    set expected {}
+    foreach bit [bits $cell] level $levels {
+        dict set start [dict get $bit data] [expr {$level ? $high : 0}]
         lappend state 0
+        lappend expected [expr {$kind eq "recovery" && $level}]
     }
     set loads [light_loads $cell]
     set trial [trial $cell $start $state $loads]
@@ -1009,7 +1027,7 @@ proc sequential::reset_probe {cell corner kind value slew} {
     set clock [expr {$lead + max(0, -$offset) + [span $slew] / 2}]
     edge trial CLK $clock $high $slew
     edge trial RESET_B [expr {$clock + $offset}] $high $slew
-    dict set trial expected [lrepeat [llength $state] [expr {$kind eq "recovery"}]]
+    dict set trial expected $expected
     dict set trial reference $clock
     return $trial
 }
@@ -1093,10 +1111,141 @@ proc sequential::verdicts {cell corner trial wave} {
 
 # constraints
 
+# Side states in which a constraint of a multi-bit flop must hold: the data
+# of every bit moving together, and the other bits static at each pair of
+# data and stored levels, as signoff simulates them. A reset constraint has
+# D at 1 in every bit, or in one bit alone. In ivdfrbp2_1 the other bit's
+# data edge couples onto the shared clock pair and moves the capture by up
+# to 10 ps, one way for rising data and the other for falling data, so that
+# no state is the worst for every table.
+proc sequential::sides {cell kind} {
+    set count [llength [bits $cell]]
+    set result {together}
+    if {$count == 1} {
+        return $result
+    }
+    if {$kind in {recovery removal}} {
+        for {set bit 0} {$bit < $count} {incr bit} {
+            lappend result [list alone $bit]
+        }
+        return $result
+    }
+    foreach data {0 1} {
+        foreach stored {0 1} {
+            lappend result [list static $data $stored]
+        }
+    }
+    return $result
+}
 
-# Setup and hold move every bit's data the same way, the worst side state.
-# A clock pulse stores alternate levels in the bits, so that it must serve
-# the later of rising and falling data.
+# A search starts in the side state that set its table at the slew before.
+# At the first slew setup and recovery start together, and hold and removal
+# in the other kind of state from their partner's, because a side state
+# that slows the capture of new data raises setup and lowers hold. The
+# static state that stands in for all of them is the last that set the
+# table, or the last in the list.
+proc sequential::first_side {base worst sides} {
+    set statics [lsearch -all -inline -exact -index 0 $sides static]
+    set stand_in [lindex $statics end]
+    if {[dict exists $worst $base]} {
+        set side [dict get $worst $base]
+        if {$side in $statics} {
+            set stand_in $side
+        }
+        return [list $side $stand_in]
+    }
+    set partner [string map {hold setup removal recovery} $base]
+    if {$partner ne $base && [dict exists $worst $partner] && [dict get $worst $partner] eq "together"} {
+        return [list [lindex $sides end] $stand_in]
+    }
+    return [list together $stand_in]
+}
+
+proc sequential::sided {search sides side stand_in} {
+    dict set search sides $sides
+    dict set search stand_in $stand_in
+    dict set search state $side
+    dict set search unchecked [unchecked $search $side {}]
+    return $search
+}
+
+# The side states in which a value found in side must still pass. From the
+# state together one static state stands in for all, because they lie
+# within 1.5 ps of each other and the state together up to 10 ps from
+# them. From any other state, every other state is checked.
+proc sequential::unchecked {search side cleared} {
+    set wanted [dict get $search sides]
+    if {$side eq "together" && [dict get $search stand_in] ne ""} {
+        set wanted [list [dict get $search stand_in]]
+    }
+    return [lmap state $wanted {
+        if {$state eq $side || $state in $cleared} continue
+        set state
+    }]
+}
+
+# side states and values of the next round: a probe in the search's own
+# side state, or its passing value in each state not yet checked
+proc sequential::asks {name} {
+    upvar 1 $name search
+    if {![settled $search]} {
+        set value [next_value search]
+        if {$value eq ""} {
+            return {}
+        }
+        return [list [dict get $search state] $value]
+    }
+    set result {}
+    foreach side [dict get $search unchecked] {
+        lappend result $side [dict get $search high]
+    }
+    return $result
+}
+
+# Outcomes of a round by side state, each {passed delay}, of value. A probe
+# is recorded, and a passing check is done with. The first state that fails
+# its check takes the search over, with that value as its failing side, and
+# the others that failed are checked again at the value it finds.
+proc sequential::take {search value outcomes} {
+    variable resolution
+    set wanted [expr {[settled $search] ? [dict get $search unchecked] : [list [dict get $search state]]}]
+    foreach side $wanted {
+        if {![dict exists $outcomes $side]} {
+            error "[dict get $search name]: no outcome in the side state $side"
+        }
+    }
+    if {![settled $search]} {
+        lassign [dict get $outcomes [dict get $search state]] passed delay
+        return [record $search $value $passed $delay]
+    }
+    set cleared [concat [dict get $search cleared] [list [dict get $search state]]]
+    set failed {}
+    foreach side $wanted {
+        if {[lindex [dict get $outcomes $side] 0]} {
+            lappend cleared $side
+        } else {
+            lappend failed $side
+        }
+    }
+    dict set search cleared $cleared
+    if {![llength $failed]} {
+        dict set search unchecked [unchecked $search [dict get $search state] $cleared]
+        return $search
+    }
+    set side [lindex $failed 0]
+    dict set search state $side
+    dict set search unchecked [unchecked $search $side $cleared]
+    dict set search low $value
+    dict set search high ""
+    dict set search samples {}
+    dict set search guided 0
+    dict set search delta $resolution
+    return $search
+}
+
+# Setup and hold of each data edge, one search for each bit. A clock pulse
+# stores alternate levels in the bits, so that it must serve the later of
+# rising and falling data.
 proc sequential::groups {cell kinds pulses clock_slew} {
     set count [llength [bits $cell]]
     set where "at clock slew $clock_slew ns"
@@ -1152,65 +1301,113 @@ proc sequential::combine {outcome} {
     return [list [expr {"0" ni $verdicts}] $delay]
 }
 
-# a settled search sharing a run with an open one probes inside its passing side
+# {member value} pairs in runs of values within the resolution
+proc sequential::together {pairs} {
+    variable resolution
+    set runs {}
+    set run {}
+    foreach pair [lsort -real -index 1 $pairs] {
+        if {[llength $run] && [lindex $pair 1] - [lindex $run 0 1] > $resolution} {
+            lappend runs $run
+            set run {}
+        }
+        lappend run $pair
+    }
+    if {[llength $run]} {
+        lappend runs $run
+    }
+    return $runs
+}
+
+# Bits probed or checked together share a run while their values lie
+# within the resolution, and the other bits move with the first of them,
+# because the other bit's edge moves the capture only while it is near (in
+# ivdfrbp2_1 at typ and 0.3 ns, still 20 ps apart and no longer 40 ps
+# apart). Each probe or check in a static side state has a run of its own.
 proc sequential::rounds {name session_name groups searches} {
     upvar 1 $session_name session
     set cell [dict get $session cell]
     set corner [dict get $session corner]
-    variable resolution
+    set count [llength [bits $cell]]
     variable rounds
     for {set round 0} {1} {incr round} {
         if {$round > $rounds} {
             error "[join [dict keys $searches] {, }]: not settled in $rounds rounds"
         }
+        set asked {}
+        foreach group $groups {
+            foreach member [members $group] {
+                if {![dict exists $asked $member]} {
+                    set search [dict get $searches $member]
+                    dict set asked $member [asks search]
+                    dict set searches $member $search
+                }
+            }
+        }
+
         set trials {}
         set owners {}
-        set probed {}
         foreach group $groups {
-            set values {}
-            set open 0
-            foreach member [members $group] {
-                set search [dict get $searches $member]
-                set value ""
-                if {![settled $search]} {
-                    if {[dict exists $probed $member]} {
-                        set value [dict get $probed $member]
-                    } else {
-                        set value [next_value search]
-                        dict set searches $member $search
-                    }
-                }
-                if {$value eq ""} {
-                    lappend values [expr {[dict get $search high] + 10 * $resolution}]
-                    continue
-                }
-                dict set probed $member $value
-                lappend values $value
-                set open 1
-            }
-            if {!$open} {
-                continue
-            }
-            set number [llength $trials]
             lassign $group kind
             switch $kind {
                 setup - hold {
-                    set probes [lmap {member edge} [lindex $group 1] value $values {list $edge $value}]
-                    lappend trials [data_probe $cell $corner $kind $probes [expr {[lindex $group 2] * 1e-9}]]
+                    lassign $group - pairs clock_slew
+                    set slew [expr {$clock_slew * 1e-9}]
+                    set moving {}
+                    foreach {member edge} $pairs {
+                        if {[dict exists [dict get $asked $member] together]} {
+                            lappend moving [list $member [dict get $asked $member together]]
+                        }
+                    }
+                    foreach run [together $moving] {
+                        set number [llength $trials]
+                        set probes {}
+                        set bit 0
+                        foreach {member edge} $pairs {
+                            set value [lindex $run 0 1]
+                            foreach pair $run {
+                                if {[lindex $pair 0] eq $member} {
+                                    set value [lindex $pair 1]
+                                    lappend owners $member together $number $bit
+                                }
+                            }
+                            lappend probes [list $edge $value]
+                            incr bit
+                        }
+                        lappend trials [data_probe $cell $corner $kind $probes $slew]
+                    }
                     set bit 0
-                    foreach member [members $group] {
-                        lappend owners $member $number $bit
+                    foreach {member edge} $pairs {
+                        dict for {side value} [dict get $asked $member] {
+                            if {$side ne "together"} {
+                                set probes [lrepeat $count $side]
+                                lset probes $bit [list $edge $value]
+                                lappend owners $member $side [llength $trials] $bit
+                                lappend trials [data_probe $cell $corner $kind $probes $slew]
+                            }
+                        }
                         incr bit
                     }
                 }
                 recovery - removal {
-                    lappend trials [reset_probe $cell $corner $kind [lindex $values 0] [expr {[lindex $group 2] * 1e-9}]]
-                    lappend owners [lindex [members $group] 0] $number all
+                    set member [lindex $group 1 0]
+                    set slew [expr {[lindex $group 2] * 1e-9}]
+                    dict for {side value} [dict get $asked $member] {
+                        set levels [lrepeat $count 1]
+                        if {$side ne "together"} {
+                            set levels [lrepeat $count 0]
+                            lset levels [lindex $side 1] 1
+                        }
+                        lappend owners $member $side [llength $trials] all
+                        lappend trials [reset_probe $cell $corner $kind $value $slew $levels]
+                    }
                 }
                 pulse {
                     lassign $group - member pulse pattern
-                    lappend trials [pulse_probe $cell $corner $pulse $pattern [lindex $values 0]]
-                    lappend owners $member $number all
+                    dict for {side value} [dict get $asked $member] {
+                        lappend owners $member $side [llength $trials] all
+                        lappend trials [pulse_probe $cell $corner $pulse $pattern $value]
+                    }
                 }
             }
         }
@@ -1218,18 +1415,27 @@ proc sequential::rounds {name session_name groups searches} {
             return $searches
         }
 
+        # a static side state's run passes when every bit ends right
         set waves [submit session $name.$round $trials]
-        set outcomes [lmap trial $trials wave $waves {verdicts $cell $corner $trial $wave}]
-        set results {}
-        foreach {member number bit} $owners {
-            if {[dict exists $probed $member]} {
-                set outcome [lindex $outcomes $number]
-                dict lappend results $member {*}[expr {$bit eq "all" ? $outcome : [list [lindex $outcome $bit]]}]
+        set verdicts [lmap trial $trials wave $waves {verdicts $cell $corner $trial $wave}]
+        set gathered {}
+        foreach {member side number bit} $owners {
+            set outcome [lindex $verdicts $number]
+            if {$bit ne "all" && $side eq "together"} {
+                set outcome [list [lindex $outcome $bit]]
+            } elseif {$bit ne "all"} {
+                set outcome [list [list [lindex [combine $outcome] 0] [lindex $outcome $bit 1]]]
             }
+            dict lappend gathered [list $member $side] {*}$outcome
         }
-        dict for {member outcome} $results {
-            lassign [combine $outcome] passed delay
-            dict set searches $member [record [dict get $searches $member] [dict get $probed $member] $passed $delay]
+        set outcomes {}
+        dict for {key outcome} $gathered {
+            lassign $key member side
+            dict set outcomes $member $side [combine $outcome]
+        }
+        dict for {member taken} $outcomes {
+            set value [lindex [dict get $asked $member] 1]
+            dict set searches $member [take [dict get $searches $member] $value $taken]
         }
     }
 }
@@ -1272,6 +1478,7 @@ proc sequential::constraints {cell corner netlist folder delays} {
     set first [lindex $delays 0]
     set tau [expr {$first / 8}]
     set history {}
+    set worst {}
     set stages {{{0 0}} {{0 1} {1 0}} {{1 1} {2 0}} {{2 1}}}
     set probes [lrepeat [llength $bits] {rise 0}]
     set session [session $cell $corner $netlist [file join $folder searches] \
@@ -1296,7 +1503,9 @@ proc sequential::constraints {cell corner netlist folder delays} {
                         set base [string range $name 0 [string first " at clock slew" $name]-1]
                         dict set bases $name $base
                         lassign [start $base $history $delays $index] guess delta
-                        dict set searches $name [search "$name at $corner" $guess $delta $tau]
+                        set sides [sides $cell [lindex $group 0]]
+                        set search [search "$name at $corner" $guess $delta $tau]
+                        dict set searches $name [sided $search $sides {*}[first_side $base $worst $sides]]
                     }
                 }
                 lappend groups {*}$part_groups
@@ -1304,6 +1513,7 @@ proc sequential::constraints {cell corner netlist folder delays} {
             set searches [rounds search[lsearch -exact $stages $stage] session $groups $searches]
             dict for {name search} $searches {
                 dict lappend history [dict get $bases $name] [dict get $search high]
+                dict set worst [dict get $bases $name] [dict get $search state]
             }
         }
     } finally {

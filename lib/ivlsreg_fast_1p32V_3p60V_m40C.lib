@@ -284,18 +284,18 @@ library (ivlsreg_fast_1p32V_3p60V_m40C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00213244;
-      rise_capacitance : 0.00213244;
-      fall_capacitance : 0.00212888;
+      capacitance : 0.00240498;
+      rise_capacitance : 0.00240498;
+      fall_capacitance : 0.00239996;
       internal_power () {
         related_pg_pin : VDD;
         rise_power (passive) {
           index_1 ("0.02, 0.2, 1.2");
-          values ("0.0120408, 0.0120692, 0.016192");
+          values ("0.0117763, 0.0117518, 0.0158391");
         }
         fall_power (passive) {
           index_1 ("0.02, 0.2, 1.2");
-          values ("0.0150905, 0.0151939, 0.0195231");
+          values ("0.0155832, 0.0156356, 0.0199394");
         }
       }
       timing () {
@@ -303,11 +303,11 @@ library (ivlsreg_fast_1p32V_3p60V_m40C) {
         timing_type : setup_rising;
         rise_constraint (constraint) {
           index_1 ("0.04, 0.3, 1.2");
-          values ("0.0854747, 0.131556, 0.20817");
+          values ("0.0882685, 0.134481, 0.21451");
         }
         fall_constraint (constraint) {
           index_1 ("0.04, 0.3, 1.2");
-          values ("0.072898, 0.0905937, 0.143461");
+          values ("0.0752616, 0.0932034, 0.15296");
         }
       }
       timing () {
@@ -315,11 +315,11 @@ library (ivlsreg_fast_1p32V_3p60V_m40C) {
         timing_type : hold_rising;
         rise_constraint (constraint) {
           index_1 ("0.04, 0.3, 1.2");
-          values ("-0.0854747, -0.129037, -0.205651");
+          values ("-0.0850673, -0.126613, -0.200079");
         }
         fall_constraint (constraint) {
           index_1 ("0.04, 0.3, 1.2");
-          values ("-0.0696836, -0.0873794, -0.140247");
+          values ("-0.0712616, -0.0892034, -0.146297");
         }
       }
     }
@@ -327,18 +327,18 @@ library (ivlsreg_fast_1p32V_3p60V_m40C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00213551;
-      rise_capacitance : 0.00213551;
-      fall_capacitance : 0.00213195;
+      capacitance : 0.00240801;
+      rise_capacitance : 0.00240801;
+      fall_capacitance : 0.00240299;
       internal_power () {
         related_pg_pin : VDD;
         rise_power (passive) {
           index_1 ("0.02, 0.2, 1.2");
-          values ("0.0120408, 0.0120692, 0.016192");
+          values ("0.0117763, 0.0117518, 0.0158391");
         }
         fall_power (passive) {
           index_1 ("0.02, 0.2, 1.2");
-          values ("0.0150905, 0.0151939, 0.0195231");
+          values ("0.0155832, 0.0156356, 0.0199394");
         }
       }
       timing () {
@@ -346,11 +346,11 @@ library (ivlsreg_fast_1p32V_3p60V_m40C) {
         timing_type : setup_rising;
         rise_constraint (constraint) {
           index_1 ("0.04, 0.3, 1.2");
-          values ("0.0866338, 0.132796, 0.212751");
+          values ("0.0890036, 0.137542, 0.218194");
         }
         fall_constraint (constraint) {
           index_1 ("0.04, 0.3, 1.2");
-          values ("0.0724181, 0.0867931, 0.134002");
+          values ("0.0725212, 0.0944509, 0.150329");
         }
       }
       timing () {
@@ -358,11 +358,11 @@ library (ivlsreg_fast_1p32V_3p60V_m40C) {
         timing_type : hold_rising;
         rise_constraint (constraint) {
           index_1 ("0.04, 0.3, 1.2");
-          values ("-0.0834194, -0.129582, -0.209537");
+          values ("-0.0858025, -0.126341, -0.198993");
         }
         fall_constraint (constraint) {
           index_1 ("0.04, 0.3, 1.2");
-          values ("-0.0692038, -0.0835787, -0.137021");
+          values ("-0.0685212, -0.0864509, -0.142329");
         }
       }
     }
@@ -371,28 +371,28 @@ library (ivlsreg_fast_1p32V_3p60V_m40C) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       clock : true;
-      capacitance : 0.00344687;
-      rise_capacitance : 0.00344472;
-      fall_capacitance : 0.00344687;
+      capacitance : 0.00337929;
+      rise_capacitance : 0.00337929;
+      fall_capacitance : 0.00337903;
       internal_power () {
         related_pg_pin : VDD;
         rise_power (passive) {
           index_1 ("0.02, 0.2, 0.5, 1.2");
-          values ("0.0186091, 0.0180664, 0.0201936, 0.0267091");
+          values ("0.0187487, 0.0182189, 0.0203553, 0.0268701");
         }
         fall_power (passive) {
           index_1 ("0.02, 0.2, 0.5, 1.2");
-          values ("0.0249018, 0.0252014, 0.0275096, 0.0341847");
+          values ("0.0250934, 0.0254127, 0.0277224, 0.0343969");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
         rise_constraint (scalar) {
-          values ("0.122145");
+          values ("0.121643");
         }
         fall_constraint (scalar) {
-          values ("0.13125");
+          values ("0.130899");
         }
       }
     }
@@ -400,18 +400,18 @@ library (ivlsreg_fast_1p32V_3p60V_m40C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.016303;
-      rise_capacitance : 0.016303;
-      fall_capacitance : 0.0162884;
+      capacitance : 0.0157133;
+      rise_capacitance : 0.0157133;
+      fall_capacitance : 0.015708;
       internal_power () {
         related_pg_pin : VDD;
         rise_power (passive) {
           index_1 ("0.02, 0.2, 1.2");
-          values ("0.0111438, 0.0103979, 0.0150627");
+          values ("0.0110528, 0.0103801, 0.0151557");
         }
         fall_power (passive) {
           index_1 ("0.02, 0.2, 1.2");
-          values ("0.0382583, 0.0374322, 0.0431437");
+          values ("0.0376832, 0.0369273, 0.0427017");
         }
       }
       timing () {
@@ -419,7 +419,7 @@ library (ivlsreg_fast_1p32V_3p60V_m40C) {
         timing_type : recovery_rising;
         rise_constraint (constraint) {
           index_1 ("0.04, 0.3, 1.2");
-          values ("0.09643, 0.134985, 0.231139");
+          values ("0.0996751, 0.136213, 0.234789");
         }
       }
       timing () {
@@ -427,14 +427,14 @@ library (ivlsreg_fast_1p32V_3p60V_m40C) {
         timing_type : removal_rising;
         rise_constraint (constraint) {
           index_1 ("0.04, 0.3, 1.2");
-          values ("-0.0932157, -0.127771, -0.226902");
+          values ("-0.0932728, -0.125811, -0.216387");
         }
       }
       timing () {
         related_pin : "RESET_B";
         timing_type : min_pulse_width;
         fall_constraint (scalar) {
-          values ("0.135002");
+          values ("0.134447");
         }
       }
     }
@@ -451,44 +451,44 @@ library (ivlsreg_fast_1p32V_3p60V_m40C) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.127125, 0.133893, 0.147427, 0.173755, 0.230932", \
-            "0.148982, 0.15575, 0.169286, 0.195613, 0.252785", \
-            "0.192696, 0.199465, 0.213002, 0.239329, 0.296491", \
-            "0.255517, 0.262286, 0.275824, 0.302143, 0.359303", \
-            "0.344037, 0.35082, 0.364387, 0.390702, 0.44783" \
+            "0.127116, 0.133852, 0.147323, 0.173593, 0.230727", \
+            "0.148961, 0.155697, 0.169169, 0.195433, 0.252568", \
+            "0.192651, 0.199387, 0.212859, 0.239114, 0.296251", \
+            "0.255413, 0.262145, 0.27561, 0.30188, 0.358999", \
+            "0.34394, 0.35069, 0.36419, 0.390444, 0.447527" \
           );
         }
         rise_transition (delay) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.0175942, 0.0239514, 0.0366656, 0.0695498, 0.148812", \
-            "0.017578, 0.0239387, 0.03666, 0.0695498, 0.148904", \
-            "0.0175455, 0.0239133, 0.0366489, 0.0695499, 0.149086", \
-            "0.017571, 0.0239204, 0.0366193, 0.0695599, 0.148791", \
-            "0.0177269, 0.0240501, 0.0366966, 0.0695858, 0.149004" \
+            "0.0175685, 0.0238965, 0.0365525, 0.0694805, 0.148903", \
+            "0.0175603, 0.0238928, 0.0365579, 0.069477, 0.148931", \
+            "0.0175438, 0.0238854, 0.0365687, 0.06947, 0.148986", \
+            "0.0175349, 0.0238639, 0.0365219, 0.0694712, 0.148815", \
+            "0.0177017, 0.0240042, 0.0366093, 0.0695027, 0.149025" \
           );
         }
         cell_fall (delay) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.11546, 0.122923, 0.13785, 0.163888, 0.213598", \
-            "0.137286, 0.14475, 0.159676, 0.185711, 0.235425", \
-            "0.180938, 0.188402, 0.203329, 0.229358, 0.279079", \
-            "0.244799, 0.252374, 0.267526, 0.293736, 0.343557", \
-            "0.335704, 0.343737, 0.359803, 0.386768, 0.436999" \
+            "0.114424, 0.121813, 0.136591, 0.162442, 0.211977", \
+            "0.136232, 0.143621, 0.158398, 0.184246, 0.233785", \
+            "0.179848, 0.187236, 0.202013, 0.227856, 0.2774", \
+            "0.243554, 0.251062, 0.266076, 0.292099, 0.341744", \
+            "0.334191, 0.342154, 0.358079, 0.384868, 0.43492" \
           );
         }
         fall_transition (delay) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.0202564, 0.0261883, 0.0380522, 0.0638792, 0.119781", \
-            "0.0203109, 0.0262367, 0.0380883, 0.0638947, 0.119784", \
-            "0.0204201, 0.0263336, 0.0381606, 0.0639257, 0.119788", \
-            "0.0213994, 0.027263, 0.0389901, 0.0644731, 0.120009", \
-            "0.0245087, 0.0302574, 0.0417549, 0.0664485, 0.120889" \
+            "0.0200431, 0.0259442, 0.0377466, 0.0635521, 0.119522", \
+            "0.0200964, 0.0259905, 0.0377787, 0.0635698, 0.119524", \
+            "0.0202031, 0.026083, 0.0378429, 0.0636051, 0.119526", \
+            "0.0212086, 0.0270275, 0.0386653, 0.0641401, 0.119644", \
+            "0.0243387, 0.0300627, 0.0415105, 0.0661354, 0.120646" \
           );
         }
       }
@@ -500,22 +500,22 @@ library (ivlsreg_fast_1p32V_3p60V_m40C) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.127942, 0.133657, 0.145087, 0.166396, 0.211417", \
-            "0.150519, 0.15623, 0.167651, 0.188951, 0.233944", \
-            "0.195673, 0.201375, 0.212778, 0.23406, 0.278998", \
-            "0.272375, 0.278441, 0.290572, 0.3125, 0.357761", \
-            "0.363605, 0.370189, 0.383356, 0.406363, 0.452307" \
+            "0.126654, 0.132326, 0.143669, 0.164896, 0.209874", \
+            "0.149261, 0.154928, 0.166263, 0.187482, 0.232431", \
+            "0.194475, 0.200134, 0.211452, 0.232652, 0.277546", \
+            "0.270608, 0.27663, 0.288673, 0.310509, 0.35568", \
+            "0.36126, 0.367795, 0.380865, 0.403751, 0.449603" \
           );
         }
         fall_transition (delay) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.0146698, 0.019504, 0.0291724, 0.0534089, 0.11076", \
-            "0.0145762, 0.0194215, 0.029112, 0.053375, 0.110751", \
-            "0.0143891, 0.0192564, 0.0289912, 0.053307, 0.110734", \
-            "0.0159447, 0.020847, 0.0306517, 0.0546657, 0.111336", \
-            "0.0180029, 0.0230751, 0.0332195, 0.0570151, 0.112841" \
+            "0.0145177, 0.0193497, 0.0290138, 0.0532876, 0.110696", \
+            "0.0144343, 0.0192756, 0.0289584, 0.0532474, 0.110672", \
+            "0.0142674, 0.0191275, 0.0288478, 0.0531671, 0.110625", \
+            "0.0158156, 0.0207146, 0.0305125, 0.0545085, 0.111207", \
+            "0.0178602, 0.0229166, 0.0330294, 0.0568232, 0.112705" \
           );
         }
       }
@@ -526,22 +526,22 @@ library (ivlsreg_fast_1p32V_3p60V_m40C) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.0100161, 0.0100455, 0.0101043, 0.010221, 0.0103438", \
-            "0.0100945, 0.0101242, 0.0101835, 0.0103011, 0.0104241", \
-            "0.0102514, 0.0102816, 0.010342, 0.0104613, 0.0105846", \
-            "0.010368, 0.0103988, 0.0104604, 0.0105779, 0.0106933", \
-            "0.0105411, 0.01057, 0.0106279, 0.0107421, 0.0108545" \
+            "0.0100889, 0.0101162, 0.0101708, 0.010291, 0.0104153", \
+            "0.0101672, 0.0101954, 0.0102517, 0.0103712, 0.0104945", \
+            "0.010324, 0.0103538, 0.0104133, 0.0105316, 0.0106527", \
+            "0.0104415, 0.0104715, 0.0105315, 0.0106479, 0.010763", \
+            "0.0106198, 0.0106477, 0.0107036, 0.0108169, 0.0109285" \
           );
         }
         fall_power (energy) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.0096146, 0.0096273, 0.00965269, 0.00981964, 0.00996614", \
-            "0.00964825, 0.0096591, 0.00968082, 0.00984521, 0.00999308", \
-            "0.00971554, 0.00972272, 0.00973707, 0.00989637, 0.010047", \
-            "0.00974204, 0.00973378, 0.00971727, 0.00985456, 0.010001", \
-            "0.00991819, 0.00987358, 0.00978438, 0.00988237, 0.0100309" \
+            "0.00949629, 0.00951156, 0.0095421, 0.00971047, 0.00985693", \
+            "0.00952996, 0.00954336, 0.00957016, 0.00973591, 0.00988389", \
+            "0.0095973, 0.00960696, 0.00962629, 0.00978677, 0.0099378", \
+            "0.00962297, 0.00961603, 0.00960216, 0.00974323, 0.00989028", \
+            "0.00979946, 0.00975688, 0.00967171, 0.00977148, 0.00992054" \
           );
         }
       }
@@ -559,44 +559,44 @@ library (ivlsreg_fast_1p32V_3p60V_m40C) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.127123, 0.133891, 0.147426, 0.173756, 0.230934", \
-            "0.14898, 0.155748, 0.169285, 0.195614, 0.252786", \
-            "0.192693, 0.199463, 0.213001, 0.23933, 0.296492", \
-            "0.255514, 0.262284, 0.275823, 0.302143, 0.359304", \
-            "0.344035, 0.350818, 0.364385, 0.390701, 0.447831" \
+            "0.127113, 0.133849, 0.147322, 0.173593, 0.230728", \
+            "0.148958, 0.155695, 0.169167, 0.195434, 0.252569", \
+            "0.192649, 0.199385, 0.212857, 0.239114, 0.296252", \
+            "0.25541, 0.262143, 0.275609, 0.30188, 0.358999", \
+            "0.343938, 0.350688, 0.364189, 0.390443, 0.447527" \
           );
         }
         rise_transition (delay) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.0175953, 0.0239528, 0.0366677, 0.0695519, 0.148814", \
-            "0.0175789, 0.02394, 0.0366621, 0.0695519, 0.148905", \
-            "0.0175461, 0.0239144, 0.036651, 0.069552, 0.149087", \
-            "0.0175716, 0.0239214, 0.0366212, 0.0695619, 0.148792", \
-            "0.0177271, 0.0240508, 0.0366981, 0.0695875, 0.149005" \
+            "0.0175691, 0.0238976, 0.0365546, 0.0694827, 0.148905", \
+            "0.017561, 0.023894, 0.03656, 0.0694792, 0.148932", \
+            "0.0175447, 0.0238868, 0.0365708, 0.0694722, 0.148988", \
+            "0.0175352, 0.0238648, 0.0365238, 0.0694733, 0.148816", \
+            "0.0177018, 0.0240048, 0.0366108, 0.0695045, 0.149026" \
           );
         }
         cell_fall (delay) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.115469, 0.122932, 0.137858, 0.163897, 0.213606", \
-            "0.137293, 0.144757, 0.159683, 0.185718, 0.235432", \
-            "0.180942, 0.188406, 0.203332, 0.229362, 0.279083", \
-            "0.2448, 0.252376, 0.267528, 0.293738, 0.34356", \
-            "0.335705, 0.343738, 0.359804, 0.386769, 0.437001" \
+            "0.114432, 0.121822, 0.1366, 0.16245, 0.211987", \
+            "0.136239, 0.143628, 0.158406, 0.184254, 0.233793", \
+            "0.179852, 0.18724, 0.202017, 0.22786, 0.277405", \
+            "0.243556, 0.251063, 0.266078, 0.292102, 0.341747", \
+            "0.334192, 0.342155, 0.35808, 0.384869, 0.434922" \
           );
         }
         fall_transition (delay) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.0202559, 0.0261879, 0.0380518, 0.0638789, 0.119782", \
-            "0.0203106, 0.0262364, 0.038088, 0.0638945, 0.119784", \
-            "0.02042, 0.0263335, 0.0381605, 0.0639255, 0.119789", \
-            "0.0213994, 0.0272629, 0.03899, 0.0644733, 0.12001", \
-            "0.0245081, 0.0302568, 0.0417544, 0.0664486, 0.12089" \
+            "0.0200427, 0.0259438, 0.0377461, 0.063552, 0.119523", \
+            "0.0200962, 0.0259903, 0.0377783, 0.0635698, 0.119525", \
+            "0.0202032, 0.0260831, 0.0378428, 0.0636053, 0.119527", \
+            "0.0212087, 0.0270275, 0.0386652, 0.0641405, 0.119645", \
+            "0.0243383, 0.0300622, 0.04151, 0.0661355, 0.120648" \
           );
         }
       }
@@ -608,22 +608,22 @@ library (ivlsreg_fast_1p32V_3p60V_m40C) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.128539, 0.134255, 0.145685, 0.166993, 0.212011", \
-            "0.151093, 0.156804, 0.168226, 0.189525, 0.234516", \
-            "0.1962, 0.201902, 0.213307, 0.234588, 0.279525", \
-            "0.273001, 0.279062, 0.291185, 0.313111, 0.35837", \
-            "0.36437, 0.370948, 0.384105, 0.407109, 0.453051" \
+            "0.127277, 0.132948, 0.144292, 0.165518, 0.210494", \
+            "0.149861, 0.155529, 0.166864, 0.188083, 0.23303", \
+            "0.19503, 0.20069, 0.21201, 0.233213, 0.278103", \
+            "0.271261, 0.277281, 0.289321, 0.311155, 0.356325", \
+            "0.362061, 0.368594, 0.381658, 0.404541, 0.450391" \
           );
         }
         fall_transition (delay) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.0146584, 0.0194977, 0.0291764, 0.053421, 0.110783", \
-            "0.0145705, 0.0194193, 0.0291169, 0.0533856, 0.110771", \
-            "0.0143946, 0.0192624, 0.0289979, 0.0533149, 0.110746", \
-            "0.0159193, 0.0208313, 0.0306554, 0.0546633, 0.11134", \
-            "0.0179905, 0.023058, 0.033193, 0.0569973, 0.112827" \
+            "0.0145343, 0.0193622, 0.0290179, 0.0532918, 0.11072", \
+            "0.0144488, 0.019287, 0.0289633, 0.0532541, 0.110696", \
+            "0.0142777, 0.0191365, 0.028854, 0.0531788, 0.110649", \
+            "0.0158246, 0.0207171, 0.0305021, 0.0545042, 0.111205", \
+            "0.0178658, 0.0229106, 0.0330004, 0.0567977, 0.112688" \
           );
         }
       }
@@ -634,22 +634,22 @@ library (ivlsreg_fast_1p32V_3p60V_m40C) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.0100161, 0.0100455, 0.0101043, 0.010221, 0.0103438", \
-            "0.0100945, 0.0101242, 0.0101835, 0.0103011, 0.0104241", \
-            "0.0102514, 0.0102816, 0.010342, 0.0104613, 0.0105846", \
-            "0.010368, 0.0103988, 0.0104604, 0.0105779, 0.0106933", \
-            "0.0105411, 0.01057, 0.0106279, 0.0107421, 0.0108545" \
+            "0.0100889, 0.0101162, 0.0101708, 0.010291, 0.0104153", \
+            "0.0101672, 0.0101954, 0.0102517, 0.0103712, 0.0104945", \
+            "0.010324, 0.0103538, 0.0104133, 0.0105316, 0.0106527", \
+            "0.0104415, 0.0104715, 0.0105315, 0.0106479, 0.010763", \
+            "0.0106198, 0.0106477, 0.0107036, 0.0108169, 0.0109285" \
           );
         }
         fall_power (energy) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.0096146, 0.0096273, 0.00965269, 0.00981964, 0.00996614", \
-            "0.00964825, 0.0096591, 0.00968082, 0.00984521, 0.00999308", \
-            "0.00971554, 0.00972272, 0.00973707, 0.00989637, 0.010047", \
-            "0.00974204, 0.00973378, 0.00971727, 0.00985456, 0.010001", \
-            "0.00991819, 0.00987358, 0.00978438, 0.00988237, 0.0100309" \
+            "0.00949629, 0.00951156, 0.0095421, 0.00971047, 0.00985693", \
+            "0.00952996, 0.00954336, 0.00957016, 0.00973591, 0.00988389", \
+            "0.0095973, 0.00960696, 0.00962629, 0.00978677, 0.0099378", \
+            "0.00962297, 0.00961603, 0.00960216, 0.00974323, 0.00989028", \
+            "0.00979946, 0.00975688, 0.00967171, 0.00977148, 0.00992054" \
           );
         }
       }
@@ -667,44 +667,44 @@ library (ivlsreg_fast_1p32V_3p60V_m40C) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.18038, 0.186718, 0.199394, 0.224917, 0.285253", \
-            "0.202183, 0.20852, 0.221193, 0.246714, 0.307047", \
-            "0.245789, 0.252123, 0.26479, 0.290308, 0.350637", \
-            "0.310176, 0.316472, 0.329063, 0.354517, 0.414759", \
-            "0.403736, 0.40987, 0.422137, 0.447323, 0.507423" \
+            "0.179247, 0.18559, 0.198277, 0.22378, 0.284096", \
+            "0.201032, 0.207373, 0.220056, 0.245557, 0.305868", \
+            "0.244602, 0.250939, 0.263613, 0.289111, 0.349412", \
+            "0.30886, 0.315157, 0.327751, 0.353179, 0.413435", \
+            "0.402182, 0.408311, 0.420569, 0.445729, 0.505831" \
           );
         }
         rise_transition (delay) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.0190213, 0.0258236, 0.0394282, 0.0736529, 0.161016", \
-            "0.0190309, 0.0258291, 0.0394253, 0.0736526, 0.161015", \
-            "0.0190501, 0.0258399, 0.0394195, 0.073652, 0.161015", \
-            "0.0191267, 0.0259157, 0.0394937, 0.0736896, 0.160997", \
-            "0.0194416, 0.0262209, 0.0397793, 0.0738071, 0.161046" \
+            "0.0189498, 0.0257667, 0.0394004, 0.0736457, 0.161016", \
+            "0.0189603, 0.0257718, 0.0393949, 0.073645, 0.161015", \
+            "0.0189814, 0.0257822, 0.0393837, 0.0736436, 0.161014", \
+            "0.0190695, 0.0258728, 0.0394796, 0.0736844, 0.160998", \
+            "0.0193722, 0.026163, 0.0397445, 0.0738016, 0.161031" \
           );
         }
         cell_fall (delay) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.185531, 0.192203, 0.205546, 0.230151, 0.282467", \
-            "0.207405, 0.214077, 0.22742, 0.252025, 0.304333", \
-            "0.251152, 0.257824, 0.271168, 0.295773, 0.348065", \
-            "0.314048, 0.320717, 0.334055, 0.358658, 0.410973", \
-            "0.402748, 0.409404, 0.422716, 0.447312, 0.499594" \
+            "0.185394, 0.192068, 0.205416, 0.23003, 0.282329", \
+            "0.207256, 0.21393, 0.227277, 0.251887, 0.304185", \
+            "0.250981, 0.257654, 0.270999, 0.295602, 0.347898", \
+            "0.313819, 0.320488, 0.333826, 0.35844, 0.410733", \
+            "0.402538, 0.409195, 0.42251, 0.447112, 0.499381" \
           );
         }
         fall_transition (delay) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.0178935, 0.0237692, 0.0355208, 0.0627945, 0.130968", \
-            "0.0178926, 0.0237687, 0.0355208, 0.0628063, 0.130944", \
-            "0.017891, 0.0237676, 0.0355207, 0.0628299, 0.130896", \
-            "0.0179013, 0.0237738, 0.0355187, 0.0628438, 0.130718", \
-            "0.0178978, 0.02378, 0.0355443, 0.0628413, 0.130846" \
+            "0.0178988, 0.0237756, 0.0355292, 0.0628526, 0.130855", \
+            "0.0178983, 0.0237768, 0.0355338, 0.0628525, 0.130867", \
+            "0.0178974, 0.0237792, 0.0355428, 0.0628523, 0.13089", \
+            "0.0178989, 0.0237794, 0.0355405, 0.0628359, 0.130803", \
+            "0.0178979, 0.0237788, 0.0355405, 0.0628538, 0.130891" \
           );
         }
       }
@@ -716,22 +716,22 @@ library (ivlsreg_fast_1p32V_3p60V_m40C) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.178623, 0.185327, 0.198736, 0.22565, 0.286881", \
-            "0.201122, 0.207824, 0.221228, 0.248144, 0.309376", \
-            "0.24612, 0.252817, 0.266211, 0.293132, 0.354366", \
-            "0.324776, 0.331314, 0.344391, 0.370961, 0.43179", \
-            "0.419948, 0.426357, 0.439175, 0.465405, 0.526145" \
+            "0.177251, 0.183963, 0.197387, 0.224307, 0.285537", \
+            "0.199779, 0.206488, 0.219906, 0.246823, 0.308059", \
+            "0.244834, 0.251538, 0.264945, 0.291856, 0.353102", \
+            "0.322924, 0.329468, 0.342555, 0.369126, 0.429924", \
+            "0.417488, 0.423903, 0.436734, 0.46295, 0.523674" \
           );
         }
         rise_transition (delay) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.0168163, 0.0237339, 0.0375691, 0.0729593, 0.160913", \
-            "0.0168085, 0.0237293, 0.0375709, 0.0729536, 0.160907", \
-            "0.0167928, 0.02372, 0.0375744, 0.072942, 0.160896", \
-            "0.0169867, 0.0238567, 0.0375965, 0.0727243, 0.160596", \
-            "0.0175442, 0.0243943, 0.0380945, 0.072995, 0.160653" \
+            "0.0167905, 0.0237222, 0.0375857, 0.072955, 0.160912", \
+            "0.016783, 0.0237151, 0.0375793, 0.0729516, 0.160911", \
+            "0.016768, 0.0237009, 0.0375667, 0.0729449, 0.160909", \
+            "0.0169876, 0.0238688, 0.0376314, 0.072735, 0.160573", \
+            "0.0175107, 0.0243713, 0.0380923, 0.0729924, 0.160657" \
           );
         }
       }
@@ -742,22 +742,22 @@ library (ivlsreg_fast_1p32V_3p60V_m40C) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.0096146, 0.0096273, 0.00965269, 0.00981964, 0.00996614", \
-            "0.00964825, 0.0096591, 0.00968082, 0.00984521, 0.00999308", \
-            "0.00971554, 0.00972272, 0.00973707, 0.00989637, 0.010047", \
-            "0.00974204, 0.00973378, 0.00971727, 0.00985456, 0.010001", \
-            "0.00991819, 0.00987358, 0.00978438, 0.00988237, 0.0100309" \
+            "0.00949629, 0.00951156, 0.0095421, 0.00971047, 0.00985693", \
+            "0.00952996, 0.00954336, 0.00957016, 0.00973591, 0.00988389", \
+            "0.0095973, 0.00960696, 0.00962629, 0.00978677, 0.0099378", \
+            "0.00962297, 0.00961603, 0.00960216, 0.00974323, 0.00989028", \
+            "0.00979946, 0.00975688, 0.00967171, 0.00977148, 0.00992054" \
           );
         }
         fall_power (energy) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.0100161, 0.0100455, 0.0101043, 0.010221, 0.0103438", \
-            "0.0100945, 0.0101242, 0.0101835, 0.0103011, 0.0104241", \
-            "0.0102514, 0.0102816, 0.010342, 0.0104613, 0.0105846", \
-            "0.010368, 0.0103988, 0.0104604, 0.0105779, 0.0106933", \
-            "0.0105411, 0.01057, 0.0106279, 0.0107421, 0.0108545" \
+            "0.0100889, 0.0101162, 0.0101708, 0.010291, 0.0104153", \
+            "0.0101672, 0.0101954, 0.0102517, 0.0103712, 0.0104945", \
+            "0.010324, 0.0103538, 0.0104133, 0.0105316, 0.0106527", \
+            "0.0104415, 0.0104715, 0.0105315, 0.0106479, 0.010763", \
+            "0.0106198, 0.0106477, 0.0107036, 0.0108169, 0.0109285" \
           );
         }
       }
@@ -775,44 +775,44 @@ library (ivlsreg_fast_1p32V_3p60V_m40C) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.180387, 0.186725, 0.199401, 0.224925, 0.28526", \
-            "0.202189, 0.208525, 0.221198, 0.24672, 0.307054", \
-            "0.245792, 0.252125, 0.264793, 0.290311, 0.35064", \
-            "0.310177, 0.316473, 0.329064, 0.354519, 0.41476", \
-            "0.403736, 0.40987, 0.422137, 0.447323, 0.507424" \
+            "0.179254, 0.185597, 0.198284, 0.223788, 0.284104", \
+            "0.201037, 0.207379, 0.220062, 0.245563, 0.305875", \
+            "0.244604, 0.250942, 0.263616, 0.289115, 0.349416", \
+            "0.308861, 0.315158, 0.327752, 0.353181, 0.413437", \
+            "0.402182, 0.408311, 0.420569, 0.445729, 0.505832" \
           );
         }
         rise_transition (delay) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.0190215, 0.0258238, 0.0394283, 0.0736527, 0.161016", \
-            "0.0190311, 0.0258292, 0.0394254, 0.0736524, 0.161016", \
-            "0.0190503, 0.02584, 0.0394194, 0.0736519, 0.161015", \
-            "0.019127, 0.0259159, 0.0394937, 0.0736895, 0.160997", \
-            "0.0194418, 0.026221, 0.0397793, 0.0738071, 0.161046" \
+            "0.0189503, 0.0257671, 0.0394006, 0.0736455, 0.161016", \
+            "0.0189607, 0.0257721, 0.0393949, 0.0736449, 0.161015", \
+            "0.0189816, 0.0257823, 0.0393836, 0.0736435, 0.161014", \
+            "0.0190697, 0.025873, 0.0394797, 0.0736844, 0.160998", \
+            "0.0193724, 0.0261631, 0.0397445, 0.0738016, 0.161031" \
           );
         }
         cell_fall (delay) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.185532, 0.192204, 0.205547, 0.230153, 0.282468", \
-            "0.207406, 0.214078, 0.227421, 0.252026, 0.304334", \
-            "0.251153, 0.257825, 0.271169, 0.295774, 0.348066", \
-            "0.314049, 0.320718, 0.334056, 0.358659, 0.410973", \
-            "0.402748, 0.409404, 0.422716, 0.447312, 0.499594" \
+            "0.185395, 0.192069, 0.205417, 0.230031, 0.282329", \
+            "0.207257, 0.21393, 0.227278, 0.251888, 0.304186", \
+            "0.250981, 0.257654, 0.271, 0.295602, 0.347899", \
+            "0.313819, 0.320488, 0.333826, 0.358441, 0.410734", \
+            "0.402538, 0.409195, 0.42251, 0.447112, 0.499381" \
           );
         }
         fall_transition (delay) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.0178939, 0.0237697, 0.0355212, 0.0627946, 0.130968", \
-            "0.0178931, 0.0237691, 0.0355211, 0.0628064, 0.130944", \
-            "0.0178915, 0.023768, 0.035521, 0.06283, 0.130896", \
-            "0.0179017, 0.0237742, 0.0355191, 0.0628439, 0.130719", \
-            "0.0178982, 0.0237804, 0.0355446, 0.0628415, 0.130846" \
+            "0.0178993, 0.0237761, 0.0355296, 0.0628527, 0.130855", \
+            "0.0178988, 0.0237773, 0.0355341, 0.0628526, 0.130867", \
+            "0.0178979, 0.0237797, 0.0355431, 0.0628524, 0.13089", \
+            "0.0178994, 0.0237799, 0.0355409, 0.062836, 0.130803", \
+            "0.0178984, 0.0237792, 0.0355408, 0.062854, 0.130891" \
           );
         }
       }
@@ -824,22 +824,22 @@ library (ivlsreg_fast_1p32V_3p60V_m40C) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.17922, 0.185924, 0.199332, 0.226247, 0.287479", \
-            "0.201698, 0.2084, 0.221803, 0.24872, 0.309951", \
-            "0.246653, 0.253351, 0.266745, 0.293667, 0.354897", \
-            "0.325376, 0.331916, 0.344997, 0.371576, 0.432403", \
-            "0.420691, 0.4271, 0.439918, 0.466153, 0.526885" \
+            "0.17787, 0.184583, 0.198008, 0.224927, 0.286159", \
+            "0.200378, 0.207088, 0.220508, 0.247423, 0.308661", \
+            "0.245394, 0.252099, 0.265508, 0.292417, 0.353665", \
+            "0.323562, 0.330107, 0.343197, 0.369775, 0.430572", \
+            "0.418269, 0.424686, 0.43752, 0.463738, 0.524456" \
           );
         }
         rise_transition (delay) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.0167976, 0.0237329, 0.0376035, 0.0729451, 0.160901", \
-            "0.0167931, 0.0237275, 0.0375963, 0.0729396, 0.160903", \
-            "0.0167842, 0.0237168, 0.0375819, 0.0729287, 0.160905", \
-            "0.0170004, 0.0238747, 0.0376235, 0.0727295, 0.160594", \
-            "0.0175315, 0.0243814, 0.0380814, 0.0729804, 0.160659" \
+            "0.0168057, 0.0237434, 0.0376188, 0.0729676, 0.160899", \
+            "0.0167982, 0.0237353, 0.0376095, 0.0729613, 0.160898", \
+            "0.0167834, 0.0237192, 0.0375909, 0.0729486, 0.160898", \
+            "0.0169806, 0.0238615, 0.0376233, 0.0727344, 0.160586", \
+            "0.0175066, 0.0243643, 0.0380796, 0.0729776, 0.160662" \
           );
         }
       }
@@ -850,22 +850,22 @@ library (ivlsreg_fast_1p32V_3p60V_m40C) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.0096146, 0.0096273, 0.00965269, 0.00981964, 0.00996614", \
-            "0.00964825, 0.0096591, 0.00968082, 0.00984521, 0.00999308", \
-            "0.00971554, 0.00972272, 0.00973707, 0.00989637, 0.010047", \
-            "0.00974204, 0.00973378, 0.00971727, 0.00985456, 0.010001", \
-            "0.00991819, 0.00987358, 0.00978438, 0.00988237, 0.0100309" \
+            "0.00949629, 0.00951156, 0.0095421, 0.00971047, 0.00985693", \
+            "0.00952996, 0.00954336, 0.00957016, 0.00973591, 0.00988389", \
+            "0.0095973, 0.00960696, 0.00962629, 0.00978677, 0.0099378", \
+            "0.00962297, 0.00961603, 0.00960216, 0.00974323, 0.00989028", \
+            "0.00979946, 0.00975688, 0.00967171, 0.00977148, 0.00992054" \
           );
         }
         fall_power (energy) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.0100161, 0.0100455, 0.0101043, 0.010221, 0.0103438", \
-            "0.0100945, 0.0101242, 0.0101835, 0.0103011, 0.0104241", \
-            "0.0102514, 0.0102816, 0.010342, 0.0104613, 0.0105846", \
-            "0.010368, 0.0103988, 0.0104604, 0.0105779, 0.0106933", \
-            "0.0105411, 0.01057, 0.0106279, 0.0107421, 0.0108545" \
+            "0.0100889, 0.0101162, 0.0101708, 0.010291, 0.0104153", \
+            "0.0101672, 0.0101954, 0.0102517, 0.0103712, 0.0104945", \
+            "0.010324, 0.0103538, 0.0104133, 0.0105316, 0.0106527", \
+            "0.0104415, 0.0104715, 0.0105315, 0.0106479, 0.010763", \
+            "0.0106198, 0.0106477, 0.0107036, 0.0108169, 0.0109285" \
           );
         }
       }

@@ -284,18 +284,18 @@ library (ivlsreg_slow_1p08V_3p00V_125C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00201249;
-      rise_capacitance : 0.00201249;
-      fall_capacitance : 0.00200997;
+      capacitance : 0.00228688;
+      rise_capacitance : 0.00228605;
+      fall_capacitance : 0.00228688;
       internal_power () {
         related_pg_pin : VDD;
         rise_power (passive) {
           index_1 ("0.02, 0.2, 1.2");
-          values ("0.00818567, 0.00800536, 0.00820745");
+          values ("0.00801845, 0.00781207, 0.00799124");
         }
         fall_power (passive) {
           index_1 ("0.02, 0.2, 1.2");
-          values ("0.009994, 0.00983703, 0.0100261");
+          values ("0.0103425, 0.0101507, 0.0103193");
         }
       }
       timing () {
@@ -303,11 +303,11 @@ library (ivlsreg_slow_1p08V_3p00V_125C) {
         timing_type : setup_rising;
         rise_constraint (constraint) {
           index_1 ("0.04, 0.3, 1.2");
-          values ("0.217638, 0.269148, 0.446616");
+          values ("0.226873, 0.273947, 0.455063");
         }
         fall_constraint (constraint) {
           index_1 ("0.04, 0.3, 1.2");
-          values ("0.210293, 0.20559, 0.296227");
+          values ("0.214733, 0.214431, 0.315599");
         }
       }
       timing () {
@@ -315,11 +315,11 @@ library (ivlsreg_slow_1p08V_3p00V_125C) {
         timing_type : hold_rising;
         rise_constraint (constraint) {
           index_1 ("0.04, 0.3, 1.2");
-          values ("-0.217638, -0.265878, -0.440637");
+          values ("-0.219244, -0.260763, -0.429879");
         }
         fall_constraint (constraint) {
           index_1 ("0.04, 0.3, 1.2");
-          values ("-0.210293, -0.20559, -0.298227");
+          values ("-0.214733, -0.210431, -0.309171");
         }
       }
     }
@@ -327,18 +327,18 @@ library (ivlsreg_slow_1p08V_3p00V_125C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00201556;
-      rise_capacitance : 0.00201556;
-      fall_capacitance : 0.00201303;
+      capacitance : 0.00228991;
+      rise_capacitance : 0.00228908;
+      fall_capacitance : 0.00228991;
       internal_power () {
         related_pg_pin : VDD;
         rise_power (passive) {
           index_1 ("0.02, 0.2, 1.2");
-          values ("0.00818567, 0.00800536, 0.00820745");
+          values ("0.00801845, 0.00781207, 0.00799124");
         }
         fall_power (passive) {
           index_1 ("0.02, 0.2, 1.2");
-          values ("0.009994, 0.00983703, 0.0100261");
+          values ("0.0103425, 0.0101507, 0.0103193");
         }
       }
       timing () {
@@ -346,11 +346,11 @@ library (ivlsreg_slow_1p08V_3p00V_125C) {
         timing_type : setup_rising;
         rise_constraint (constraint) {
           index_1 ("0.04, 0.3, 1.2");
-          values ("0.218122, 0.269662, 0.44838");
+          values ("0.226884, 0.276135, 0.459245");
         }
         fall_constraint (constraint) {
           index_1 ("0.04, 0.3, 1.2");
-          values ("0.202084, 0.197997, 0.287047");
+          values ("0.210846, 0.210696, 0.312298");
         }
       }
       timing () {
@@ -358,11 +358,11 @@ library (ivlsreg_slow_1p08V_3p00V_125C) {
         timing_type : hold_rising;
         rise_constraint (constraint) {
           index_1 ("0.04, 0.3, 1.2");
-          values ("-0.219231, -0.268083, -0.446801");
+          values ("-0.219254, -0.256505, -0.425615");
         }
         fall_constraint (constraint) {
           index_1 ("0.04, 0.3, 1.2");
-          values ("-0.202084, -0.197997, -0.287047");
+          values ("-0.210846, -0.204696, -0.300555");
         }
       }
     }
@@ -371,28 +371,28 @@ library (ivlsreg_slow_1p08V_3p00V_125C) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       clock : true;
-      capacitance : 0.00323577;
-      rise_capacitance : 0.00323385;
-      fall_capacitance : 0.00323577;
+      capacitance : 0.00316824;
+      rise_capacitance : 0.00316824;
+      fall_capacitance : 0.00316775;
       internal_power () {
         related_pg_pin : VDD;
         rise_power (passive) {
           index_1 ("0.02, 0.2, 0.5, 1.2");
-          values ("0.0133654, 0.0117196, 0.0117086, 0.0122557");
+          values ("0.0134563, 0.0118192, 0.0118129, 0.0123607");
         }
         fall_power (passive) {
           index_1 ("0.02, 0.2, 0.5, 1.2");
-          values ("0.0164339, 0.0161577, 0.0161783, 0.0166927");
+          values ("0.0165564, 0.0162947, 0.0163195, 0.0168355");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
         rise_constraint (scalar) {
-          values ("0.252871");
+          values ("0.251778");
         }
         fall_constraint (scalar) {
-          values ("0.327591");
+          values ("0.327507");
         }
       }
     }
@@ -400,18 +400,18 @@ library (ivlsreg_slow_1p08V_3p00V_125C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.0157597;
-      rise_capacitance : 0.0157597;
-      fall_capacitance : 0.0157591;
+      capacitance : 0.0151702;
+      rise_capacitance : 0.0151702;
+      fall_capacitance : 0.015165;
       internal_power () {
         related_pg_pin : VDD;
         rise_power (passive) {
           index_1 ("0.02, 0.2, 1.2");
-          values ("0.00791938, 0.00742832, 0.00703648");
+          values ("0.00784882, 0.00736138, 0.00705952");
         }
         fall_power (passive) {
           index_1 ("0.02, 0.2, 1.2");
-          values ("0.0253713, 0.0248126, 0.0244723");
+          values ("0.0249657, 0.0244288, 0.0241453");
         }
       }
       timing () {
@@ -419,7 +419,7 @@ library (ivlsreg_slow_1p08V_3p00V_125C) {
         timing_type : recovery_rising;
         rise_constraint (constraint) {
           index_1 ("0.04, 0.3, 1.2");
-          values ("0.25682, 0.299657, 0.479338");
+          values ("0.259795, 0.302626, 0.486728");
         }
       }
       timing () {
@@ -427,14 +427,14 @@ library (ivlsreg_slow_1p08V_3p00V_125C) {
         timing_type : removal_rising;
         rise_constraint (constraint) {
           index_1 ("0.04, 0.3, 1.2");
-          values ("-0.252989, -0.293826, -0.469507");
+          values ("-0.252166, -0.282996, -0.449098");
         }
       }
       timing () {
         related_pin : "RESET_B";
         timing_type : min_pulse_width;
         fall_constraint (scalar) {
-          values ("0.256702");
+          values ("0.255592");
         }
       }
     }
@@ -451,44 +451,44 @@ library (ivlsreg_slow_1p08V_3p00V_125C) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.31326, 0.329048, 0.360624, 0.424164, 0.564608", \
-            "0.340826, 0.356617, 0.3882, 0.451738, 0.59218", \
-            "0.395956, 0.411755, 0.443353, 0.506885, 0.647323", \
-            "0.518445, 0.534243, 0.56584, 0.629361, 0.769776", \
-            "0.709253, 0.725057, 0.756664, 0.82018, 0.960586" \
+            "0.313348, 0.329067, 0.360506, 0.423933, 0.564297", \
+            "0.34093, 0.356651, 0.388094, 0.451519, 0.591883", \
+            "0.396094, 0.41182, 0.44327, 0.506693, 0.647055", \
+            "0.518439, 0.534164, 0.565615, 0.629023, 0.769384", \
+            "0.709017, 0.72474, 0.756188, 0.819616, 0.959915" \
           );
         }
         rise_transition (delay) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.0409232, 0.0559824, 0.0861009, 0.16645, 0.359578", \
-            "0.0409274, 0.0559916, 0.0861199, 0.166466, 0.3596", \
-            "0.0409359, 0.0560099, 0.0861578, 0.166497, 0.359644", \
-            "0.0408563, 0.0559567, 0.0861573, 0.166443, 0.359741", \
-            "0.0408584, 0.0559483, 0.086128, 0.166431, 0.358972" \
+            "0.0408025, 0.0558393, 0.0859127, 0.166324, 0.35958", \
+            "0.0408169, 0.0558525, 0.0859238, 0.166328, 0.359587", \
+            "0.0408457, 0.055879, 0.0859458, 0.166336, 0.3596", \
+            "0.0408195, 0.0558493, 0.0859087, 0.166325, 0.359644", \
+            "0.0407923, 0.0558345, 0.0859189, 0.166325, 0.359678" \
           );
         }
         cell_fall (delay) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.281397, 0.299562, 0.335892, 0.399344, 0.522177", \
-            "0.308922, 0.327086, 0.363414, 0.426867, 0.549701", \
-            "0.363972, 0.382134, 0.418459, 0.481914, 0.604749", \
-            "0.486158, 0.504295, 0.540568, 0.60399, 0.726839", \
-            "0.679831, 0.698225, 0.735013, 0.798755, 0.921789" \
+            "0.278651, 0.296616, 0.332545, 0.395537, 0.517983", \
+            "0.306183, 0.324145, 0.360069, 0.423062, 0.545509", \
+            "0.361248, 0.379204, 0.415118, 0.478113, 0.600562", \
+            "0.483275, 0.501211, 0.537083, 0.600032, 0.722492", \
+            "0.676627, 0.694814, 0.731188, 0.794476, 0.917111" \
           );
         }
         fall_transition (delay) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.0507031, 0.0646618, 0.0925792, 0.154856, 0.289171", \
-            "0.0506975, 0.0646566, 0.092575, 0.15486, 0.289199", \
-            "0.0506863, 0.0646464, 0.0925665, 0.154867, 0.289254", \
-            "0.0507807, 0.0647242, 0.0926113, 0.154856, 0.289209", \
-            "0.0529552, 0.0666913, 0.0941637, 0.155765, 0.289323" \
+            "0.0500718, 0.0639504, 0.0917075, 0.154034, 0.288642", \
+            "0.0500764, 0.0639575, 0.0917198, 0.154001, 0.288625", \
+            "0.0500855, 0.0639718, 0.0917444, 0.153934, 0.288591", \
+            "0.050153, 0.0640207, 0.0917562, 0.154046, 0.288652", \
+            "0.0523974, 0.0660585, 0.0933806, 0.155022, 0.288677" \
           );
         }
       }
@@ -500,22 +500,22 @@ library (ivlsreg_slow_1p08V_3p00V_125C) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.323449, 0.33715, 0.36455, 0.416699, 0.528181", \
-            "0.350748, 0.36445, 0.391854, 0.443998, 0.555455", \
-            "0.405346, 0.41905, 0.44646, 0.498596, 0.610002", \
-            "0.535105, 0.548802, 0.576197, 0.628331, 0.739661", \
-            "0.776559, 0.790823, 0.819351, 0.872548, 0.984581" \
+            "0.320026, 0.333626, 0.360826, 0.412786, 0.524164", \
+            "0.347329, 0.36093, 0.388132, 0.440089, 0.551431", \
+            "0.401934, 0.415537, 0.442743, 0.494695, 0.605965", \
+            "0.531843, 0.545431, 0.572606, 0.624564, 0.735792", \
+            "0.771981, 0.786149, 0.814486, 0.867475, 0.979336" \
           );
         }
         fall_transition (delay) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.0359292, 0.047356, 0.0702097, 0.128844, 0.267096", \
-            "0.0359317, 0.0473568, 0.0702071, 0.128829, 0.267033", \
-            "0.0359365, 0.0473583, 0.070202, 0.128799, 0.266908", \
-            "0.035626, 0.0470808, 0.0699905, 0.128691, 0.266748", \
-            "0.0379387, 0.0495354, 0.0727288, 0.131088, 0.26808" \
+            "0.0355326, 0.0469744, 0.069858, 0.128534, 0.266581", \
+            "0.0355347, 0.0469747, 0.0698546, 0.128513, 0.266649", \
+            "0.0355391, 0.0469753, 0.0698476, 0.128469, 0.266786", \
+            "0.0352636, 0.046729, 0.0696598, 0.128421, 0.266509", \
+            "0.0376044, 0.0491912, 0.072365, 0.130708, 0.267843" \
           );
         }
       }
@@ -526,22 +526,22 @@ library (ivlsreg_slow_1p08V_3p00V_125C) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.00625081, 0.00629611, 0.00638673, 0.00647497, 0.00656621", \
-            "0.00636084, 0.00640606, 0.00649651, 0.00658498, 0.00667618", \
-            "0.00658092, 0.00662597, 0.00671608, 0.00680501, 0.0068961", \
-            "0.00663002, 0.00667562, 0.00676683, 0.00685629, 0.00694451", \
-            "0.00670433, 0.00674994, 0.00684114, 0.00693372, 0.00701303" \
+            "0.00629528, 0.00633963, 0.00642832, 0.00651706, 0.00660874", \
+            "0.00640551, 0.00644986, 0.00653855, 0.0066274, 0.00671885", \
+            "0.00662596, 0.00667031, 0.006759, 0.00684808, 0.00693906", \
+            "0.0066755, 0.00672099, 0.00681196, 0.00689959, 0.00698891", \
+            "0.00675195, 0.00679736, 0.00688818, 0.00698002, 0.00705866" \
           );
         }
         fall_power (energy) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.00622776, 0.00627054, 0.0063561, 0.00647245, 0.00656536", \
-            "0.00632889, 0.00637154, 0.00645684, 0.00657324, 0.00666601", \
-            "0.00653115, 0.00657353, 0.00665831, 0.00677483, 0.0068673", \
-            "0.00650628, 0.00654635, 0.00662649, 0.00673961, 0.00683519", \
-            "0.00648197, 0.00651558, 0.0065828, 0.00668702, 0.00678399" \
+            "0.00615335, 0.00619706, 0.00628448, 0.00640087, 0.00649275", \
+            "0.00625415, 0.00629769, 0.00638477, 0.00650135, 0.00659314", \
+            "0.00645575, 0.00649894, 0.00658533, 0.00670232, 0.00679391", \
+            "0.00643052, 0.00647127, 0.00655275, 0.0066664, 0.00676096", \
+            "0.00640695, 0.00644133, 0.00651008, 0.00661426, 0.00671056" \
           );
         }
       }
@@ -559,44 +559,44 @@ library (ivlsreg_slow_1p08V_3p00V_125C) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.313258, 0.329047, 0.360625, 0.424167, 0.564613", \
-            "0.340823, 0.356616, 0.388201, 0.451741, 0.592184", \
-            "0.395954, 0.411754, 0.443354, 0.506889, 0.647327", \
-            "0.518442, 0.534241, 0.565841, 0.629364, 0.76978", \
-            "0.709249, 0.725054, 0.756664, 0.820181, 0.960589" \
+            "0.313344, 0.329065, 0.360506, 0.423935, 0.564301", \
+            "0.340926, 0.356649, 0.388094, 0.451522, 0.591887", \
+            "0.396091, 0.411817, 0.443271, 0.506696, 0.647059", \
+            "0.518435, 0.534161, 0.565615, 0.629026, 0.769388", \
+            "0.709012, 0.724737, 0.756187, 0.819618, 0.959917" \
           );
         }
         rise_transition (delay) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.0409258, 0.0559858, 0.0861058, 0.166454, 0.35958", \
-            "0.0409301, 0.055995, 0.0861248, 0.16647, 0.359602", \
-            "0.0409387, 0.0560133, 0.0861626, 0.166501, 0.359646", \
-            "0.0408587, 0.0559598, 0.0861619, 0.166447, 0.359743", \
-            "0.0408601, 0.0559508, 0.0861323, 0.166434, 0.358973" \
+            "0.0408055, 0.0558429, 0.0859176, 0.166327, 0.359582", \
+            "0.0408198, 0.0558561, 0.0859286, 0.166332, 0.359589", \
+            "0.0408485, 0.0558825, 0.0859507, 0.16634, 0.359602", \
+            "0.040822, 0.0558525, 0.0859134, 0.166329, 0.359645", \
+            "0.0407945, 0.0558374, 0.0859232, 0.166329, 0.35968" \
           );
         }
         cell_fall (delay) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.281413, 0.299577, 0.335907, 0.399359, 0.522195", \
-            "0.308936, 0.3271, 0.363428, 0.426881, 0.549718", \
-            "0.363983, 0.382146, 0.41847, 0.481925, 0.604763", \
-            "0.486163, 0.504299, 0.540572, 0.603995, 0.726846", \
-            "0.679831, 0.698225, 0.735013, 0.798756, 0.921793" \
+            "0.278668, 0.296632, 0.332561, 0.395553, 0.518003", \
+            "0.306199, 0.32416, 0.360084, 0.423077, 0.545527", \
+            "0.36126, 0.379216, 0.415129, 0.478125, 0.600576", \
+            "0.48328, 0.501216, 0.537087, 0.600038, 0.722501", \
+            "0.676627, 0.694814, 0.731188, 0.794477, 0.917116" \
           );
         }
         fall_transition (delay) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.0507002, 0.0646592, 0.0925773, 0.154857, 0.289174", \
-            "0.0506945, 0.064654, 0.0925731, 0.154861, 0.289202", \
-            "0.0506831, 0.0646436, 0.0925646, 0.154868, 0.289258", \
-            "0.0507783, 0.0647223, 0.0926103, 0.154858, 0.289213", \
-            "0.052953, 0.0666897, 0.0941632, 0.155768, 0.289328" \
+            "0.0500683, 0.0639477, 0.0917066, 0.154036, 0.288646", \
+            "0.050073, 0.0639549, 0.0917187, 0.154002, 0.288629", \
+            "0.0500825, 0.0639693, 0.091743, 0.153934, 0.288595", \
+            "0.0501505, 0.0640187, 0.0917551, 0.154048, 0.288657", \
+            "0.0523953, 0.0660569, 0.0933801, 0.155025, 0.288682" \
           );
         }
       }
@@ -608,22 +608,22 @@ library (ivlsreg_slow_1p08V_3p00V_125C) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.325066, 0.338773, 0.366189, 0.418326, 0.529804", \
-            "0.352283, 0.365991, 0.393408, 0.445544, 0.556996", \
-            "0.406717, 0.420427, 0.447846, 0.499979, 0.611382", \
-            "0.536503, 0.550203, 0.577603, 0.62973, 0.741059", \
-            "0.778215, 0.792478, 0.821004, 0.874187, 0.986216" \
+            "0.321708, 0.335311, 0.362517, 0.414473, 0.52585", \
+            "0.348929, 0.362534, 0.389743, 0.441696, 0.553036", \
+            "0.403371, 0.416978, 0.444193, 0.496141, 0.607408", \
+            "0.533315, 0.546906, 0.574087, 0.626038, 0.737266", \
+            "0.773759, 0.787919, 0.816239, 0.869211, 0.981074" \
           );
         }
         fall_transition (delay) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.0359971, 0.047404, 0.0702178, 0.128813, 0.267101", \
-            "0.035995, 0.0474055, 0.0702263, 0.128796, 0.267043", \
-            "0.0359909, 0.0474084, 0.0702435, 0.128762, 0.266927", \
-            "0.0356654, 0.0471229, 0.0700381, 0.128659, 0.266796", \
-            "0.0378716, 0.0494712, 0.0726704, 0.131055, 0.268079" \
+            "0.0355892, 0.0470017, 0.0698267, 0.128505, 0.266682", \
+            "0.0355906, 0.0470062, 0.0698374, 0.128483, 0.26672", \
+            "0.0355934, 0.0470151, 0.0698586, 0.128439, 0.266798", \
+            "0.0352799, 0.0467478, 0.0696834, 0.128399, 0.266577", \
+            "0.0376206, 0.0491793, 0.0722967, 0.130691, 0.267791" \
           );
         }
       }
@@ -634,22 +634,22 @@ library (ivlsreg_slow_1p08V_3p00V_125C) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.00625081, 0.00629611, 0.00638673, 0.00647497, 0.00656621", \
-            "0.00636084, 0.00640606, 0.00649651, 0.00658498, 0.00667618", \
-            "0.00658092, 0.00662597, 0.00671608, 0.00680501, 0.0068961", \
-            "0.00663002, 0.00667562, 0.00676683, 0.00685629, 0.00694451", \
-            "0.00670433, 0.00674994, 0.00684114, 0.00693372, 0.00701303" \
+            "0.00629528, 0.00633963, 0.00642832, 0.00651706, 0.00660874", \
+            "0.00640551, 0.00644986, 0.00653855, 0.0066274, 0.00671885", \
+            "0.00662596, 0.00667031, 0.006759, 0.00684808, 0.00693906", \
+            "0.0066755, 0.00672099, 0.00681196, 0.00689959, 0.00698891", \
+            "0.00675195, 0.00679736, 0.00688818, 0.00698002, 0.00705866" \
           );
         }
         fall_power (energy) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.00622776, 0.00627054, 0.0063561, 0.00647245, 0.00656536", \
-            "0.00632889, 0.00637154, 0.00645684, 0.00657324, 0.00666601", \
-            "0.00653115, 0.00657353, 0.00665831, 0.00677483, 0.0068673", \
-            "0.00650628, 0.00654635, 0.00662649, 0.00673961, 0.00683519", \
-            "0.00648197, 0.00651558, 0.0065828, 0.00668702, 0.00678399" \
+            "0.00615335, 0.00619706, 0.00628448, 0.00640087, 0.00649275", \
+            "0.00625415, 0.00629769, 0.00638477, 0.00650135, 0.00659314", \
+            "0.00645575, 0.00649894, 0.00658533, 0.00670232, 0.00679391", \
+            "0.00643052, 0.00647127, 0.00655275, 0.0066664, 0.00676096", \
+            "0.00640695, 0.00644133, 0.00651008, 0.00661426, 0.00671056" \
           );
         }
       }
@@ -667,44 +667,44 @@ library (ivlsreg_slow_1p08V_3p00V_125C) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.455162, 0.470723, 0.501846, 0.562508, 0.710068", \
-            "0.482681, 0.498241, 0.529361, 0.590025, 0.73758", \
-            "0.537719, 0.553277, 0.584391, 0.645061, 0.792606", \
-            "0.659615, 0.675175, 0.706295, 0.766962, 0.914515", \
-            "0.854436, 0.869931, 0.900921, 0.961472, 1.1089" \
+            "0.452001, 0.467584, 0.49875, 0.559389, 0.706885", \
+            "0.479521, 0.495103, 0.526267, 0.586904, 0.734405", \
+            "0.534559, 0.55014, 0.581301, 0.641935, 0.789444", \
+            "0.656308, 0.671888, 0.703047, 0.763683, 0.911173", \
+            "0.850798, 0.866315, 0.89735, 0.957865, 1.10523" \
           );
         }
         rise_transition (delay) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.0460909, 0.0620342, 0.0939208, 0.177434, 0.388829", \
-            "0.0460875, 0.0620425, 0.0939525, 0.177428, 0.388834", \
-            "0.0460809, 0.0620593, 0.094016, 0.177416, 0.388844", \
-            "0.0461189, 0.0620924, 0.0940395, 0.177416, 0.388837", \
-            "0.0462541, 0.0621907, 0.0940641, 0.177483, 0.388816" \
+            "0.0459272, 0.0619364, 0.0939549, 0.177409, 0.388841", \
+            "0.0459313, 0.0619368, 0.0939479, 0.177429, 0.38883", \
+            "0.0459395, 0.0619376, 0.093934, 0.177468, 0.388807", \
+            "0.04596, 0.0619263, 0.0938588, 0.177404, 0.388842", \
+            "0.0461018, 0.0620875, 0.0940589, 0.177477, 0.388792" \
           );
         }
         cell_fall (delay) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.458801, 0.475198, 0.507992, 0.568219, 0.69837", \
-            "0.486379, 0.502778, 0.535577, 0.595801, 0.725951", \
-            "0.541535, 0.557939, 0.590746, 0.650965, 0.781114", \
-            "0.66411, 0.680518, 0.713334, 0.773539, 0.903735", \
-            "0.855128, 0.871537, 0.904353, 0.96455, 1.09471" \
+            "0.458583, 0.474997, 0.507825, 0.568079, 0.698234", \
+            "0.486182, 0.502595, 0.535422, 0.595673, 0.725829", \
+            "0.541378, 0.557791, 0.590616, 0.650861, 0.781019", \
+            "0.663801, 0.680222, 0.713063, 0.773299, 0.903482", \
+            "0.854615, 0.87103, 0.903859, 0.964112, 1.09428" \
           );
         }
         fall_transition (delay) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.0441787, 0.0580272, 0.0857243, 0.151535, 0.316978", \
-            "0.0441829, 0.0580326, 0.0857322, 0.151534, 0.316979", \
-            "0.0441912, 0.0580435, 0.085748, 0.151533, 0.316981", \
-            "0.0441848, 0.0580417, 0.0857556, 0.151573, 0.316819", \
-            "0.0441825, 0.058032, 0.085731, 0.151314, 0.316687" \
+            "0.0442231, 0.0580692, 0.0857614, 0.151576, 0.317009", \
+            "0.0442237, 0.0580723, 0.0857693, 0.151588, 0.317008", \
+            "0.0442251, 0.0580785, 0.0857853, 0.151612, 0.317007", \
+            "0.0442251, 0.0580787, 0.0857858, 0.15158, 0.317002", \
+            "0.0442265, 0.0580832, 0.0857967, 0.151557, 0.316914" \
           );
         }
       }
@@ -716,22 +716,22 @@ library (ivlsreg_slow_1p08V_3p00V_125C) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.458447, 0.474532, 0.506701, 0.571399, 0.721761", \
-            "0.485743, 0.501821, 0.533978, 0.598665, 0.749023", \
-            "0.540333, 0.5564, 0.588534, 0.653197, 0.803546", \
-            "0.669884, 0.685955, 0.718096, 0.782756, 0.933111", \
-            "0.914003, 0.929767, 0.961295, 1.02532, 1.17538" \
+            "0.454783, 0.4709, 0.503133, 0.567857, 0.718167", \
+            "0.482081, 0.498191, 0.530412, 0.59512, 0.74543", \
+            "0.536678, 0.552775, 0.584969, 0.649646, 0.799955", \
+            "0.666373, 0.682466, 0.714652, 0.779322, 0.929655", \
+            "0.909248, 0.925023, 0.956573, 1.02056, 1.17057" \
           );
         }
         rise_transition (delay) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.0407859, 0.057109, 0.0897551, 0.175669, 0.388572", \
-            "0.0407758, 0.0570954, 0.0897345, 0.175654, 0.388565", \
-            "0.0407557, 0.0570682, 0.0896931, 0.175625, 0.38855", \
-            "0.0407628, 0.0570279, 0.0895581, 0.175597, 0.388549", \
-            "0.04097, 0.0571198, 0.0894195, 0.175365, 0.38842" \
+            "0.0408034, 0.0571096, 0.089722, 0.175713, 0.388556", \
+            "0.0407832, 0.0570904, 0.0897048, 0.175692, 0.388551", \
+            "0.0407429, 0.057052, 0.0896704, 0.175649, 0.388541", \
+            "0.0407471, 0.0570129, 0.0895446, 0.175621, 0.388553", \
+            "0.0409502, 0.0571129, 0.0894383, 0.175354, 0.388396" \
           );
         }
       }
@@ -742,22 +742,22 @@ library (ivlsreg_slow_1p08V_3p00V_125C) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.00622776, 0.00627054, 0.0063561, 0.00647245, 0.00656536", \
-            "0.00632889, 0.00637154, 0.00645684, 0.00657324, 0.00666601", \
-            "0.00653115, 0.00657353, 0.00665831, 0.00677483, 0.0068673", \
-            "0.00650628, 0.00654635, 0.00662649, 0.00673961, 0.00683519", \
-            "0.00648197, 0.00651558, 0.0065828, 0.00668702, 0.00678399" \
+            "0.00615335, 0.00619706, 0.00628448, 0.00640087, 0.00649275", \
+            "0.00625415, 0.00629769, 0.00638477, 0.00650135, 0.00659314", \
+            "0.00645575, 0.00649894, 0.00658533, 0.00670232, 0.00679391", \
+            "0.00643052, 0.00647127, 0.00655275, 0.0066664, 0.00676096", \
+            "0.00640695, 0.00644133, 0.00651008, 0.00661426, 0.00671056" \
           );
         }
         fall_power (energy) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.00625081, 0.00629611, 0.00638673, 0.00647497, 0.00656621", \
-            "0.00636084, 0.00640606, 0.00649651, 0.00658498, 0.00667618", \
-            "0.00658092, 0.00662597, 0.00671608, 0.00680501, 0.0068961", \
-            "0.00663002, 0.00667562, 0.00676683, 0.00685629, 0.00694451", \
-            "0.00670433, 0.00674994, 0.00684114, 0.00693372, 0.00701303" \
+            "0.00629528, 0.00633963, 0.00642832, 0.00651706, 0.00660874", \
+            "0.00640551, 0.00644986, 0.00653855, 0.0066274, 0.00671885", \
+            "0.00662596, 0.00667031, 0.006759, 0.00684808, 0.00693906", \
+            "0.0066755, 0.00672099, 0.00681196, 0.00689959, 0.00698891", \
+            "0.00675195, 0.00679736, 0.00688818, 0.00698002, 0.00705866" \
           );
         }
       }
@@ -775,44 +775,44 @@ library (ivlsreg_slow_1p08V_3p00V_125C) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.455174, 0.470736, 0.501859, 0.562522, 0.710082", \
-            "0.482692, 0.498252, 0.529373, 0.590038, 0.737594", \
-            "0.537727, 0.553285, 0.5844, 0.64507, 0.792617", \
-            "0.659618, 0.675178, 0.706299, 0.766966, 0.91452", \
-            "0.854435, 0.86993, 0.90092, 0.961472, 1.1089" \
+            "0.452014, 0.467597, 0.498764, 0.559404, 0.706901", \
+            "0.479532, 0.495114, 0.526279, 0.586918, 0.734419", \
+            "0.534568, 0.550149, 0.58131, 0.641946, 0.789456", \
+            "0.656311, 0.671891, 0.703051, 0.763687, 0.911178", \
+            "0.850797, 0.866315, 0.89735, 0.957866, 1.10524" \
           );
         }
         rise_transition (delay) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.0460919, 0.0620354, 0.0939223, 0.177435, 0.38883", \
-            "0.0460885, 0.0620435, 0.0939537, 0.177428, 0.388834", \
-            "0.0460815, 0.0620598, 0.0940164, 0.177416, 0.388844", \
-            "0.0461198, 0.0620932, 0.0940401, 0.177417, 0.388837", \
-            "0.046255, 0.0621916, 0.0940647, 0.177483, 0.388816" \
+            "0.045929, 0.061938, 0.0939559, 0.17741, 0.388841", \
+            "0.0459329, 0.0619382, 0.0939487, 0.17743, 0.38883", \
+            "0.0459407, 0.0619386, 0.0939344, 0.177468, 0.388807", \
+            "0.045961, 0.0619271, 0.0938592, 0.177404, 0.388842", \
+            "0.0461028, 0.0620885, 0.0940597, 0.177478, 0.388792" \
           );
         }
         cell_fall (delay) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.458806, 0.475203, 0.507997, 0.568223, 0.698374", \
-            "0.486384, 0.502783, 0.535582, 0.595806, 0.725956", \
-            "0.54154, 0.557944, 0.590751, 0.65097, 0.781119", \
-            "0.664114, 0.680522, 0.713338, 0.773543, 0.90374", \
-            "0.855132, 0.87154, 0.904356, 0.964553, 1.09471" \
+            "0.458588, 0.475001, 0.507829, 0.568083, 0.698238", \
+            "0.486186, 0.502599, 0.535426, 0.595677, 0.725833", \
+            "0.541383, 0.557795, 0.59062, 0.650865, 0.781023", \
+            "0.663805, 0.680226, 0.713066, 0.773303, 0.903486", \
+            "0.854618, 0.871032, 0.903862, 0.964114, 1.09428" \
           );
         }
         fall_transition (delay) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.0441794, 0.058028, 0.085725, 0.151535, 0.316978", \
-            "0.0441836, 0.0580334, 0.0857328, 0.151535, 0.316979", \
-            "0.044192, 0.0580441, 0.0857485, 0.151534, 0.316981", \
-            "0.0441856, 0.0580425, 0.0857563, 0.151573, 0.316819", \
-            "0.0441833, 0.0580328, 0.0857316, 0.151315, 0.316687" \
+            "0.0442239, 0.05807, 0.0857621, 0.151577, 0.317009", \
+            "0.0442245, 0.058073, 0.08577, 0.151588, 0.317008", \
+            "0.0442258, 0.0580792, 0.0857858, 0.151612, 0.317007", \
+            "0.044226, 0.0580795, 0.0857866, 0.151581, 0.317002", \
+            "0.0442272, 0.0580839, 0.0857974, 0.151557, 0.316914" \
           );
         }
       }
@@ -824,22 +824,22 @@ library (ivlsreg_slow_1p08V_3p00V_125C) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.460084, 0.476165, 0.508327, 0.573039, 0.723392", \
-            "0.487296, 0.503371, 0.535522, 0.600221, 0.750573", \
-            "0.541718, 0.557783, 0.589912, 0.654587, 0.804933", \
-            "0.671289, 0.687361, 0.719504, 0.784169, 0.934525", \
-            "0.91562, 0.931386, 0.962919, 1.02696, 1.17703" \
+            "0.456484, 0.472596, 0.504818, 0.569547, 0.719875", \
+            "0.4837, 0.499806, 0.53202, 0.596729, 0.747051", \
+            "0.53813, 0.554228, 0.586423, 0.651091, 0.801403", \
+            "0.667858, 0.68395, 0.716135, 0.78081, 0.931148", \
+            "0.910957, 0.926739, 0.958303, 1.02231, 1.1723" \
           );
         }
         rise_transition (delay) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.0408153, 0.0571196, 0.0897284, 0.175699, 0.388545", \
-            "0.0407984, 0.0571027, 0.0897115, 0.175679, 0.388541", \
-            "0.0407646, 0.0570689, 0.0896776, 0.175638, 0.388533", \
-            "0.0407356, 0.0570182, 0.0895834, 0.175624, 0.388548", \
-            "0.0409501, 0.0571318, 0.0894953, 0.175352, 0.388395" \
+            "0.0408283, 0.0571446, 0.0897772, 0.175707, 0.388586", \
+            "0.0408103, 0.0571157, 0.0897265, 0.17568, 0.388563", \
+            "0.0407743, 0.0570579, 0.0896251, 0.175627, 0.388517", \
+            "0.0407596, 0.0570569, 0.0896515, 0.175648, 0.388564", \
+            "0.0409554, 0.0571195, 0.0894475, 0.175371, 0.388396" \
           );
         }
       }
@@ -850,22 +850,22 @@ library (ivlsreg_slow_1p08V_3p00V_125C) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.00622776, 0.00627054, 0.0063561, 0.00647245, 0.00656536", \
-            "0.00632889, 0.00637154, 0.00645684, 0.00657324, 0.00666601", \
-            "0.00653115, 0.00657353, 0.00665831, 0.00677483, 0.0068673", \
-            "0.00650628, 0.00654635, 0.00662649, 0.00673961, 0.00683519", \
-            "0.00648197, 0.00651558, 0.0065828, 0.00668702, 0.00678399" \
+            "0.00615335, 0.00619706, 0.00628448, 0.00640087, 0.00649275", \
+            "0.00625415, 0.00629769, 0.00638477, 0.00650135, 0.00659314", \
+            "0.00645575, 0.00649894, 0.00658533, 0.00670232, 0.00679391", \
+            "0.00643052, 0.00647127, 0.00655275, 0.0066664, 0.00676096", \
+            "0.00640695, 0.00644133, 0.00651008, 0.00661426, 0.00671056" \
           );
         }
         fall_power (energy) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.00625081, 0.00629611, 0.00638673, 0.00647497, 0.00656621", \
-            "0.00636084, 0.00640606, 0.00649651, 0.00658498, 0.00667618", \
-            "0.00658092, 0.00662597, 0.00671608, 0.00680501, 0.0068961", \
-            "0.00663002, 0.00667562, 0.00676683, 0.00685629, 0.00694451", \
-            "0.00670433, 0.00674994, 0.00684114, 0.00693372, 0.00701303" \
+            "0.00629528, 0.00633963, 0.00642832, 0.00651706, 0.00660874", \
+            "0.00640551, 0.00644986, 0.00653855, 0.0066274, 0.00671885", \
+            "0.00662596, 0.00667031, 0.006759, 0.00684808, 0.00693906", \
+            "0.0066755, 0.00672099, 0.00681196, 0.00689959, 0.00698891", \
+            "0.00675195, 0.00679736, 0.00688818, 0.00698002, 0.00705866" \
           );
         }
       }

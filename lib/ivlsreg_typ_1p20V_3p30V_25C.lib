@@ -284,18 +284,18 @@ library (ivlsreg_typ_1p20V_3p30V_25C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00207206;
-      rise_capacitance : 0.00207046;
-      fall_capacitance : 0.00207206;
+      capacitance : 0.00233869;
+      rise_capacitance : 0.00233869;
+      fall_capacitance : 0.00233785;
       internal_power () {
         related_pg_pin : VDD;
         rise_power (passive) {
           index_1 ("0.02, 0.2, 1.2");
-          values ("0.00997038, 0.00977056, 0.0107047");
+          values ("0.00976714, 0.00952086, 0.0104261");
         }
         fall_power (passive) {
           index_1 ("0.02, 0.2, 1.2");
-          values ("0.0123472, 0.0121666, 0.0131579");
+          values ("0.012753, 0.0125408, 0.0135117");
         }
       }
       timing () {
@@ -303,11 +303,11 @@ library (ivlsreg_typ_1p20V_3p30V_25C) {
         timing_type : setup_rising;
         rise_constraint (constraint) {
           index_1 ("0.04, 0.3, 1.2");
-          values ("0.12899, 0.182661, 0.304041");
+          values ("0.13114, 0.187117, 0.309402");
         }
         fall_constraint (constraint) {
           index_1 ("0.04, 0.3, 1.2");
-          values ("0.128369, 0.134102, 0.210726");
+          values ("0.129673, 0.140862, 0.229161");
         }
       }
       timing () {
@@ -315,11 +315,11 @@ library (ivlsreg_typ_1p20V_3p30V_25C) {
         timing_type : hold_rising;
         rise_constraint (constraint) {
           index_1 ("0.04, 0.3, 1.2");
-          values ("-0.126573, -0.180244, -0.297541");
+          values ("-0.127595, -0.175572, -0.289858");
         }
         fall_constraint (constraint) {
           index_1 ("0.04, 0.3, 1.2");
-          values ("-0.125953, -0.131686, -0.212309");
+          values ("-0.129673, -0.138862, -0.221495");
         }
       }
     }
@@ -327,18 +327,18 @@ library (ivlsreg_typ_1p20V_3p30V_25C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00207513;
-      rise_capacitance : 0.00207353;
-      fall_capacitance : 0.00207513;
+      capacitance : 0.00234171;
+      rise_capacitance : 0.00234171;
+      fall_capacitance : 0.00234087;
       internal_power () {
         related_pg_pin : VDD;
         rise_power (passive) {
           index_1 ("0.02, 0.2, 1.2");
-          values ("0.00997038, 0.00977056, 0.0107047");
+          values ("0.00976714, 0.00952086, 0.0104261");
         }
         fall_power (passive) {
           index_1 ("0.02, 0.2, 1.2");
-          values ("0.0123472, 0.0121666, 0.0131579");
+          values ("0.012753, 0.0125408, 0.0135117");
         }
       }
       timing () {
@@ -346,11 +346,11 @@ library (ivlsreg_typ_1p20V_3p30V_25C) {
         timing_type : setup_rising;
         rise_constraint (constraint) {
           index_1 ("0.04, 0.3, 1.2");
-          values ("0.130737, 0.184408, 0.303972");
+          values ("0.132062, 0.188039, 0.312533");
         }
         fall_constraint (constraint) {
           index_1 ("0.04, 0.3, 1.2");
-          values ("0.121236, 0.129384, 0.205824");
+          values ("0.128086, 0.140074, 0.226662");
         }
       }
       timing () {
@@ -358,11 +358,11 @@ library (ivlsreg_typ_1p20V_3p30V_25C) {
         timing_type : hold_rising;
         rise_constraint (constraint) {
           index_1 ("0.04, 0.3, 1.2");
-          values ("-0.127527, -0.181198, -0.302762");
+          values ("-0.127249, -0.171226, -0.287719");
         }
         fall_constraint (constraint) {
           index_1 ("0.04, 0.3, 1.2");
-          values ("-0.121236, -0.131384, -0.207824");
+          values ("-0.126086, -0.132764, -0.214059");
         }
       }
     }
@@ -371,28 +371,28 @@ library (ivlsreg_typ_1p20V_3p30V_25C) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       clock : true;
-      capacitance : 0.00333801;
-      rise_capacitance : 0.00333659;
-      fall_capacitance : 0.00333801;
+      capacitance : 0.00327066;
+      rise_capacitance : 0.00327066;
+      fall_capacitance : 0.00327006;
       internal_power () {
         related_pg_pin : VDD;
         rise_power (passive) {
           index_1 ("0.02, 0.2, 0.5, 1.2");
-          values ("0.0161246, 0.0144491, 0.0148564, 0.0166204");
+          values ("0.0162385, 0.0145734, 0.0149854, 0.0167469");
         }
         fall_power (passive) {
           index_1 ("0.02, 0.2, 0.5, 1.2");
-          values ("0.0204197, 0.020115, 0.0205841, 0.0223699");
+          values ("0.0205743, 0.020288, 0.0207588, 0.0225502");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
         rise_constraint (scalar) {
-          values ("0.164318");
+          values ("0.163651");
         }
         fall_constraint (scalar) {
-          values ("0.201285");
+          values ("0.20449");
         }
       }
     }
@@ -400,18 +400,18 @@ library (ivlsreg_typ_1p20V_3p30V_25C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.0160136;
-      rise_capacitance : 0.0160136;
-      fall_capacitance : 0.0160104;
+      capacitance : 0.0154249;
+      rise_capacitance : 0.0154249;
+      fall_capacitance : 0.0154162;
       internal_power () {
         related_pg_pin : VDD;
         rise_power (passive) {
           index_1 ("0.02, 0.2, 1.2");
-          values ("0.00941866, 0.00874421, 0.00907276");
+          values ("0.00933933, 0.00867263, 0.00913409");
         }
         fall_power (passive) {
           index_1 ("0.02, 0.2, 1.2");
-          values ("0.0313763, 0.0305103, 0.0313027");
+          values ("0.0308817, 0.0300612, 0.0309143");
         }
       }
       timing () {
@@ -419,7 +419,7 @@ library (ivlsreg_typ_1p20V_3p30V_25C) {
         timing_type : recovery_rising;
         rise_constraint (constraint) {
           index_1 ("0.04, 0.3, 1.2");
-          values ("0.152146, 0.196474, 0.321576");
+          values ("0.151566, 0.19618, 0.330065");
         }
       }
       timing () {
@@ -427,14 +427,14 @@ library (ivlsreg_typ_1p20V_3p30V_25C) {
         timing_type : removal_rising;
         rise_constraint (constraint) {
           index_1 ("0.04, 0.3, 1.2");
-          values ("-0.144897, -0.189224, -0.314327");
+          values ("-0.144753, -0.181367, -0.301251");
         }
       }
       timing () {
         related_pin : "RESET_B";
         timing_type : min_pulse_width;
         fall_constraint (scalar) {
-          values ("0.181233");
+          values ("0.180497");
         }
       }
     }
@@ -451,44 +451,44 @@ library (ivlsreg_typ_1p20V_3p30V_25C) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.193848, 0.203958, 0.224179, 0.264635, 0.354083", \
-            "0.219821, 0.229931, 0.250151, 0.290619, 0.380064", \
-            "0.271768, 0.281878, 0.302096, 0.342588, 0.432027", \
-            "0.362755, 0.372868, 0.393094, 0.433559, 0.522977", \
-            "0.493867, 0.503984, 0.524218, 0.564675, 0.654073" \
+            "0.193946, 0.204007, 0.22413, 0.264529, 0.353915", \
+            "0.219917, 0.229979, 0.250104, 0.290501, 0.379891", \
+            "0.271857, 0.281922, 0.302051, 0.342445, 0.431844", \
+            "0.362713, 0.372779, 0.392909, 0.43329, 0.522664", \
+            "0.493698, 0.503772, 0.52392, 0.564302, 0.653668" \
           );
         }
         rise_transition (delay) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.0259546, 0.0356616, 0.0550756, 0.106774, 0.231358", \
-            "0.0259474, 0.0356548, 0.0550695, 0.106788, 0.231441", \
-            "0.0259332, 0.0356412, 0.0550572, 0.106816, 0.231607", \
-            "0.0258947, 0.0356016, 0.0550156, 0.106817, 0.231591", \
-            "0.0259505, 0.0356407, 0.055021, 0.106826, 0.231726" \
+            "0.0259229, 0.0355855, 0.0549106, 0.106685, 0.231347", \
+            "0.0259136, 0.0355845, 0.0549261, 0.106703, 0.231413", \
+            "0.025895, 0.0355824, 0.0549572, 0.106738, 0.231546", \
+            "0.0258488, 0.0355331, 0.0549018, 0.106675, 0.231498", \
+            "0.0259246, 0.035591, 0.0549236, 0.106706, 0.231727" \
           );
         }
         cell_fall (delay) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.175511, 0.18692, 0.209737, 0.249143, 0.324206", \
-            "0.201353, 0.212759, 0.23557, 0.274971, 0.350035", \
-            "0.253036, 0.264436, 0.287237, 0.326627, 0.401694", \
-            "0.344911, 0.356363, 0.379268, 0.418733, 0.49387", \
-            "0.47907, 0.490873, 0.514478, 0.55443, 0.629791" \
+            "0.173842, 0.185126, 0.207695, 0.246803, 0.321597", \
+            "0.199691, 0.210971, 0.233533, 0.272635, 0.347431", \
+            "0.251387, 0.262661, 0.285208, 0.324301, 0.399098", \
+            "0.343066, 0.354391, 0.377042, 0.416224, 0.491089", \
+            "0.476875, 0.48856, 0.511929, 0.551588, 0.626679" \
           );
         }
         fall_transition (delay) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.0312991, 0.0400497, 0.057551, 0.0957173, 0.17684", \
-            "0.0312936, 0.0400453, 0.0575486, 0.0957074, 0.176839", \
-            "0.0312827, 0.0400364, 0.0575438, 0.0956876, 0.176839", \
-            "0.0318811, 0.0405876, 0.0580005, 0.095998, 0.176903", \
-            "0.0344881, 0.0429945, 0.0600075, 0.0972868, 0.177326" \
+            "0.0309219, 0.0396317, 0.0570513, 0.09517, 0.176318", \
+            "0.0309254, 0.0396335, 0.0570497, 0.0951676, 0.17632", \
+            "0.0309323, 0.0396371, 0.0570466, 0.0951626, 0.176325", \
+            "0.0315475, 0.0402009, 0.0575079, 0.0954699, 0.176445", \
+            "0.0342091, 0.0426665, 0.0595813, 0.0967537, 0.176949" \
           );
         }
       }
@@ -500,22 +500,22 @@ library (ivlsreg_typ_1p20V_3p30V_25C) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.201502, 0.210059, 0.227172, 0.25912, 0.32655", \
-            "0.22709, 0.235648, 0.252764, 0.284715, 0.352117", \
-            "0.278266, 0.286826, 0.303948, 0.335906, 0.403252", \
-            "0.388605, 0.397245, 0.414525, 0.446543, 0.5138", \
-            "0.54571, 0.555205, 0.574194, 0.607905, 0.676331" \
+            "0.19943, 0.20792, 0.224901, 0.256727, 0.324076", \
+            "0.225056, 0.233547, 0.25053, 0.28236, 0.349683", \
+            "0.276309, 0.284802, 0.301787, 0.333626, 0.400897", \
+            "0.38626, 0.394838, 0.411996, 0.443904, 0.511082", \
+            "0.542416, 0.551834, 0.57067, 0.604242, 0.672523" \
           );
         }
         fall_transition (delay) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.0220192, 0.0291007, 0.0432638, 0.0787867, 0.162137", \
-            "0.0220221, 0.0291024, 0.0432629, 0.0787704, 0.162112", \
-            "0.0220281, 0.0291058, 0.0432612, 0.0787376, 0.162061", \
-            "0.0221911, 0.0292868, 0.0434782, 0.0788354, 0.161906", \
-            "0.0257532, 0.033018, 0.0475476, 0.0826109, 0.164202" \
+            "0.0217854, 0.0288678, 0.0430327, 0.0785758, 0.162045", \
+            "0.021784, 0.0288659, 0.0430296, 0.0785678, 0.162008", \
+            "0.0217812, 0.0288619, 0.0430234, 0.0785519, 0.161934", \
+            "0.0220175, 0.0291028, 0.0432733, 0.0786547, 0.161707", \
+            "0.0255641, 0.0328035, 0.0472823, 0.0823496, 0.163988" \
           );
         }
       }
@@ -526,22 +526,22 @@ library (ivlsreg_typ_1p20V_3p30V_25C) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.00785308, 0.00790357, 0.00800456, 0.00811867, 0.00823178", \
-            "0.00796864, 0.00801907, 0.00811991, 0.00823464, 0.00834772", \
-            "0.00819977, 0.00825005, 0.00835061, 0.00846659, 0.00857961", \
-            "0.00827794, 0.00832886, 0.0084307, 0.00854459, 0.00865511", \
-            "0.00837916, 0.00843024, 0.0085324, 0.00864574, 0.00875387" \
+            "0.00790986, 0.00795897, 0.00805717, 0.00817147, 0.00828436", \
+            "0.00802595, 0.00807521, 0.00817373, 0.00828805, 0.00840106", \
+            "0.00825811, 0.00830769, 0.00840686, 0.0085212, 0.00863445", \
+            "0.00833701, 0.00838736, 0.00848807, 0.00860177, 0.00871153", \
+            "0.00844209, 0.00849283, 0.00859429, 0.00870679, 0.00881189" \
           );
         }
         fall_power (energy) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.00773261, 0.00777795, 0.00786865, 0.00801655, 0.00813368", \
-            "0.00782274, 0.00786762, 0.00795739, 0.0081046, 0.00822251", \
-            "0.008003, 0.00804696, 0.00813488, 0.0082807, 0.00840018", \
-            "0.00797206, 0.0080097, 0.00808499, 0.0082243, 0.00834696", \
-            "0.00797399, 0.00799838, 0.00804717, 0.00817462, 0.00829646" \
+            "0.0076392, 0.00768581, 0.00777901, 0.00792722, 0.00804407", \
+            "0.0077295, 0.00777563, 0.00786788, 0.00801573, 0.00813314", \
+            "0.0079101, 0.00795527, 0.00804562, 0.00819276, 0.00831126", \
+            "0.00787855, 0.00791739, 0.00799507, 0.00813484, 0.00825794", \
+            "0.00788023, 0.00790577, 0.00795685, 0.00808505, 0.008207" \
           );
         }
       }
@@ -559,44 +559,44 @@ library (ivlsreg_typ_1p20V_3p30V_25C) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.193846, 0.203957, 0.224179, 0.264637, 0.354085", \
-            "0.219819, 0.22993, 0.250151, 0.290621, 0.380067", \
-            "0.271766, 0.281876, 0.302096, 0.342589, 0.43203", \
-            "0.362753, 0.372866, 0.393093, 0.43356, 0.522979", \
-            "0.493864, 0.503982, 0.524217, 0.564675, 0.654074" \
+            "0.193943, 0.204006, 0.22413, 0.26453, 0.353917", \
+            "0.219914, 0.229977, 0.250103, 0.290502, 0.379893", \
+            "0.271855, 0.28192, 0.302051, 0.342446, 0.431846", \
+            "0.36271, 0.372776, 0.392908, 0.433291, 0.522666", \
+            "0.493695, 0.50377, 0.523919, 0.564302, 0.653669" \
           );
         }
         rise_transition (delay) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.0259561, 0.0356636, 0.0550787, 0.106776, 0.231359", \
-            "0.025949, 0.0356568, 0.0550725, 0.10679, 0.231442", \
-            "0.0259348, 0.0356433, 0.0550602, 0.106818, 0.231608", \
-            "0.0258958, 0.0356033, 0.0550183, 0.106819, 0.231592", \
-            "0.0259512, 0.035642, 0.0550235, 0.106828, 0.231727" \
+            "0.0259243, 0.0355874, 0.0549137, 0.106688, 0.231348", \
+            "0.0259149, 0.0355864, 0.0549292, 0.106705, 0.231415", \
+            "0.0258962, 0.0355843, 0.0549603, 0.106741, 0.231547", \
+            "0.0258497, 0.0355347, 0.0549047, 0.106677, 0.231499", \
+            "0.0259253, 0.0355922, 0.054926, 0.106708, 0.231728" \
           );
         }
         cell_fall (delay) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.175524, 0.186932, 0.209749, 0.249154, 0.324218", \
-            "0.201363, 0.212769, 0.23558, 0.274981, 0.350046", \
-            "0.253042, 0.264442, 0.287242, 0.326633, 0.401701", \
-            "0.344913, 0.356365, 0.37927, 0.418735, 0.493874", \
-            "0.479071, 0.490873, 0.514478, 0.55443, 0.629794" \
+            "0.173855, 0.185139, 0.207707, 0.246815, 0.321611", \
+            "0.199701, 0.210981, 0.233543, 0.272646, 0.347442", \
+            "0.251394, 0.262667, 0.285214, 0.324308, 0.399106", \
+            "0.343069, 0.354394, 0.377044, 0.416227, 0.491094", \
+            "0.476876, 0.48856, 0.511929, 0.551589, 0.626682" \
           );
         }
         fall_transition (delay) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.0312971, 0.0400481, 0.0575502, 0.0957171, 0.176841", \
-            "0.0312919, 0.0400438, 0.0575478, 0.0957073, 0.176841", \
-            "0.0312814, 0.0400353, 0.057543, 0.0956877, 0.176842", \
-            "0.0318801, 0.0405867, 0.0579999, 0.0959987, 0.176905", \
-            "0.0344866, 0.0429934, 0.0600068, 0.0972879, 0.177329" \
+            "0.0309203, 0.0396303, 0.0570504, 0.0951707, 0.17632", \
+            "0.0309239, 0.0396323, 0.0570489, 0.0951682, 0.176322", \
+            "0.0309313, 0.0396362, 0.0570459, 0.0951632, 0.176328", \
+            "0.0315466, 0.0402002, 0.0575074, 0.0954709, 0.176448", \
+            "0.0342076, 0.0426653, 0.0595807, 0.0967549, 0.176953" \
           );
         }
       }
@@ -608,22 +608,22 @@ library (ivlsreg_typ_1p20V_3p30V_25C) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.202475, 0.211036, 0.228156, 0.260102, 0.327531", \
-            "0.228021, 0.236582, 0.253704, 0.285654, 0.353055", \
-            "0.279112, 0.287675, 0.304801, 0.336757, 0.404103", \
-            "0.3895, 0.398138, 0.415413, 0.447421, 0.514678", \
-            "0.546856, 0.55635, 0.575336, 0.609038, 0.677461" \
+            "0.200446, 0.208938, 0.225924, 0.257748, 0.325095", \
+            "0.22603, 0.234524, 0.251511, 0.283339, 0.350661", \
+            "0.2772, 0.285695, 0.302684, 0.334521, 0.401791", \
+            "0.38721, 0.395785, 0.412936, 0.444836, 0.512015", \
+            "0.543637, 0.55305, 0.571877, 0.605441, 0.673723" \
           );
         }
         fall_transition (delay) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.0220468, 0.0291268, 0.0432867, 0.0787994, 0.162158", \
-            "0.0220483, 0.0291266, 0.0432833, 0.0787791, 0.162129", \
-            "0.0220511, 0.0291263, 0.0432765, 0.0787383, 0.16207", \
-            "0.0221505, 0.0292594, 0.0434771, 0.0788118, 0.161942", \
-            "0.0257209, 0.0329969, 0.047549, 0.0826093, 0.164271" \
+            "0.0218314, 0.0289039, 0.043049, 0.0786024, 0.162062", \
+            "0.0218298, 0.0289014, 0.0430445, 0.0785876, 0.162026", \
+            "0.0218266, 0.0288963, 0.0430357, 0.078558, 0.161955", \
+            "0.0219886, 0.0290811, 0.0432661, 0.0786276, 0.161698", \
+            "0.0255062, 0.0327615, 0.047272, 0.0823284, 0.164005" \
           );
         }
       }
@@ -634,22 +634,22 @@ library (ivlsreg_typ_1p20V_3p30V_25C) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.00785308, 0.00790357, 0.00800456, 0.00811867, 0.00823178", \
-            "0.00796864, 0.00801907, 0.00811991, 0.00823464, 0.00834772", \
-            "0.00819977, 0.00825005, 0.00835061, 0.00846659, 0.00857961", \
-            "0.00827794, 0.00832886, 0.0084307, 0.00854459, 0.00865511", \
-            "0.00837916, 0.00843024, 0.0085324, 0.00864574, 0.00875387" \
+            "0.00790986, 0.00795897, 0.00805717, 0.00817147, 0.00828436", \
+            "0.00802595, 0.00807521, 0.00817373, 0.00828805, 0.00840106", \
+            "0.00825811, 0.00830769, 0.00840686, 0.0085212, 0.00863445", \
+            "0.00833701, 0.00838736, 0.00848807, 0.00860177, 0.00871153", \
+            "0.00844209, 0.00849283, 0.00859429, 0.00870679, 0.00881189" \
           );
         }
         fall_power (energy) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.00773261, 0.00777795, 0.00786865, 0.00801655, 0.00813368", \
-            "0.00782274, 0.00786762, 0.00795739, 0.0081046, 0.00822251", \
-            "0.008003, 0.00804696, 0.00813488, 0.0082807, 0.00840018", \
-            "0.00797206, 0.0080097, 0.00808499, 0.0082243, 0.00834696", \
-            "0.00797399, 0.00799838, 0.00804717, 0.00817462, 0.00829646" \
+            "0.0076392, 0.00768581, 0.00777901, 0.00792722, 0.00804407", \
+            "0.0077295, 0.00777563, 0.00786788, 0.00801573, 0.00813314", \
+            "0.0079101, 0.00795527, 0.00804562, 0.00819276, 0.00831126", \
+            "0.00787855, 0.00791739, 0.00799507, 0.00813484, 0.00825794", \
+            "0.00788023, 0.00790577, 0.00795685, 0.00808505, 0.008207" \
           );
         }
       }
@@ -667,44 +667,44 @@ library (ivlsreg_typ_1p20V_3p30V_25C) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.279897, 0.289585, 0.308962, 0.347823, 0.442246", \
-            "0.305713, 0.3154, 0.334776, 0.373636, 0.468059", \
-            "0.357345, 0.367031, 0.386403, 0.425263, 0.519686", \
-            "0.449368, 0.459036, 0.478373, 0.517202, 0.611594", \
-            "0.585276, 0.594854, 0.614009, 0.652686, 0.746976" \
+            "0.277995, 0.287695, 0.307096, 0.345924, 0.44029", \
+            "0.303814, 0.313514, 0.332913, 0.371743, 0.466102", \
+            "0.355453, 0.365151, 0.384548, 0.423381, 0.517727", \
+            "0.447282, 0.456962, 0.476323, 0.515132, 0.609451", \
+            "0.582892, 0.592476, 0.611644, 0.65028, 0.744532" \
           );
         }
         rise_transition (delay) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.0287527, 0.0391434, 0.059925, 0.113919, 0.250917", \
-            "0.0287517, 0.0391429, 0.0599254, 0.113918, 0.250917", \
-            "0.0287497, 0.0391419, 0.0599263, 0.113918, 0.250916", \
-            "0.028822, 0.0392031, 0.0599653, 0.113927, 0.250908", \
-            "0.0289779, 0.0393541, 0.0601066, 0.114001, 0.250921" \
+            "0.0286446, 0.0390484, 0.0598558, 0.113903, 0.25089", \
+            "0.0286465, 0.0390499, 0.0598567, 0.113906, 0.250895", \
+            "0.0286501, 0.0390528, 0.0598583, 0.113913, 0.250905", \
+            "0.0287153, 0.0391142, 0.0599119, 0.113923, 0.250912", \
+            "0.0288875, 0.0392714, 0.0600392, 0.113987, 0.250909" \
           );
         }
         cell_fall (delay) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.284118, 0.29431, 0.314693, 0.351678, 0.430156", \
-            "0.310106, 0.320297, 0.34068, 0.377672, 0.45615", \
-            "0.362082, 0.372273, 0.392654, 0.429659, 0.508137", \
-            "0.45315, 0.463346, 0.483736, 0.520729, 0.599174", \
-            "0.584453, 0.594635, 0.615, 0.651984, 0.730422" \
+            "0.284034, 0.29423, 0.314622, 0.351633, 0.430091", \
+            "0.310019, 0.320216, 0.340608, 0.377617, 0.456084", \
+            "0.361989, 0.372187, 0.392581, 0.429584, 0.508069", \
+            "0.452938, 0.463137, 0.483535, 0.520538, 0.598992", \
+            "0.584121, 0.594316, 0.614704, 0.651696, 0.730169" \
           );
         }
         fall_transition (delay) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.0272826, 0.0358103, 0.0528656, 0.0925149, 0.191693", \
-            "0.0272852, 0.0358111, 0.052863, 0.0925281, 0.19166", \
-            "0.0272903, 0.0358128, 0.0528577, 0.0925546, 0.191595", \
-            "0.0272946, 0.0358156, 0.0528575, 0.0925513, 0.191681", \
-            "0.0273104, 0.0358285, 0.0528648, 0.0925296, 0.191568" \
+            "0.0273284, 0.0358599, 0.0529229, 0.0925621, 0.19173", \
+            "0.0273314, 0.0358592, 0.0529149, 0.0925842, 0.191694", \
+            "0.0273372, 0.0358578, 0.052899, 0.0926285, 0.191624", \
+            "0.0273072, 0.0358385, 0.0529011, 0.0925607, 0.191722", \
+            "0.0273305, 0.0358554, 0.0529052, 0.0925513, 0.191669" \
           );
         }
       }
@@ -716,22 +716,22 @@ library (ivlsreg_typ_1p20V_3p30V_25C) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.281984, 0.292112, 0.312369, 0.353744, 0.449802", \
-            "0.307571, 0.317694, 0.33794, 0.379313, 0.475359", \
-            "0.358745, 0.368858, 0.389084, 0.430449, 0.526473", \
-            "0.468587, 0.478655, 0.498791, 0.540139, 0.63622", \
-            "0.632086, 0.641873, 0.661445, 0.70199, 0.797405" \
+            "0.279758, 0.289902, 0.31019, 0.351572, 0.447609", \
+            "0.305386, 0.315524, 0.335799, 0.377175, 0.473213", \
+            "0.356641, 0.366767, 0.387019, 0.428383, 0.524421", \
+            "0.466114, 0.476193, 0.496351, 0.537693, 0.633758", \
+            "0.628634, 0.63842, 0.657992, 0.698547, 0.793924" \
           );
         }
         rise_transition (delay) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.025229, 0.0358707, 0.057154, 0.112873, 0.250782", \
-            "0.0252246, 0.0358627, 0.0571388, 0.112866, 0.250779", \
-            "0.0252157, 0.0358466, 0.0571085, 0.112851, 0.250773", \
-            "0.0252489, 0.0358587, 0.0570782, 0.112835, 0.250751", \
-            "0.0258986, 0.0364473, 0.0575449, 0.112752, 0.250183" \
+            "0.0252081, 0.0358572, 0.0571553, 0.112884, 0.250779", \
+            "0.0252109, 0.0358496, 0.0571269, 0.112871, 0.250778", \
+            "0.0252165, 0.0358344, 0.0570701, 0.112844, 0.250775", \
+            "0.0252279, 0.0358558, 0.0571115, 0.112837, 0.250748", \
+            "0.0258765, 0.0364131, 0.0574861, 0.112739, 0.250178" \
           );
         }
       }
@@ -742,22 +742,22 @@ library (ivlsreg_typ_1p20V_3p30V_25C) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.00773261, 0.00777795, 0.00786865, 0.00801655, 0.00813368", \
-            "0.00782274, 0.00786762, 0.00795739, 0.0081046, 0.00822251", \
-            "0.008003, 0.00804696, 0.00813488, 0.0082807, 0.00840018", \
-            "0.00797206, 0.0080097, 0.00808499, 0.0082243, 0.00834696", \
-            "0.00797399, 0.00799838, 0.00804717, 0.00817462, 0.00829646" \
+            "0.0076392, 0.00768581, 0.00777901, 0.00792722, 0.00804407", \
+            "0.0077295, 0.00777563, 0.00786788, 0.00801573, 0.00813314", \
+            "0.0079101, 0.00795527, 0.00804562, 0.00819276, 0.00831126", \
+            "0.00787855, 0.00791739, 0.00799507, 0.00813484, 0.00825794", \
+            "0.00788023, 0.00790577, 0.00795685, 0.00808505, 0.008207" \
           );
         }
         fall_power (energy) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.00785308, 0.00790357, 0.00800456, 0.00811867, 0.00823178", \
-            "0.00796864, 0.00801907, 0.00811991, 0.00823464, 0.00834772", \
-            "0.00819977, 0.00825005, 0.00835061, 0.00846659, 0.00857961", \
-            "0.00827794, 0.00832886, 0.0084307, 0.00854459, 0.00865511", \
-            "0.00837916, 0.00843024, 0.0085324, 0.00864574, 0.00875387" \
+            "0.00790986, 0.00795897, 0.00805717, 0.00817147, 0.00828436", \
+            "0.00802595, 0.00807521, 0.00817373, 0.00828805, 0.00840106", \
+            "0.00825811, 0.00830769, 0.00840686, 0.0085212, 0.00863445", \
+            "0.00833701, 0.00838736, 0.00848807, 0.00860177, 0.00871153", \
+            "0.00844209, 0.00849283, 0.00859429, 0.00870679, 0.00881189" \
           );
         }
       }
@@ -775,44 +775,44 @@ library (ivlsreg_typ_1p20V_3p30V_25C) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.279906, 0.289595, 0.308972, 0.347834, 0.442257", \
-            "0.30572, 0.315408, 0.334784, 0.373645, 0.468068", \
-            "0.357349, 0.367035, 0.386407, 0.425268, 0.519692", \
-            "0.449369, 0.459037, 0.478374, 0.517204, 0.611597", \
-            "0.585275, 0.594853, 0.614009, 0.652686, 0.746976" \
+            "0.278005, 0.287705, 0.307106, 0.345935, 0.440301", \
+            "0.303822, 0.313522, 0.332922, 0.371752, 0.466112", \
+            "0.355457, 0.365156, 0.384553, 0.423387, 0.517733", \
+            "0.447283, 0.456964, 0.476325, 0.515134, 0.609454", \
+            "0.582892, 0.592476, 0.611644, 0.65028, 0.744533" \
           );
         }
         rise_transition (delay) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.0287528, 0.0391436, 0.0599253, 0.113919, 0.250917", \
-            "0.0287519, 0.0391432, 0.0599257, 0.113919, 0.250917", \
-            "0.0287502, 0.0391423, 0.0599266, 0.113918, 0.250916", \
-            "0.0288224, 0.0392035, 0.0599656, 0.113928, 0.250908", \
-            "0.0289784, 0.0393546, 0.060107, 0.114001, 0.250921" \
+            "0.0286451, 0.0390489, 0.0598564, 0.113903, 0.25089", \
+            "0.0286469, 0.0390503, 0.0598572, 0.113906, 0.250895", \
+            "0.0286505, 0.0390532, 0.0598587, 0.113913, 0.250905", \
+            "0.0287159, 0.0391147, 0.0599123, 0.113923, 0.250912", \
+            "0.0288882, 0.0392719, 0.0600395, 0.113987, 0.250909" \
           );
         }
         cell_fall (delay) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.284121, 0.294313, 0.314695, 0.351681, 0.430159", \
-            "0.310109, 0.3203, 0.340682, 0.377674, 0.456152", \
-            "0.362085, 0.372275, 0.392657, 0.429662, 0.508139", \
-            "0.453152, 0.463348, 0.483738, 0.520731, 0.599175", \
-            "0.584454, 0.594636, 0.615001, 0.651986, 0.730424" \
+            "0.284037, 0.294232, 0.314624, 0.351635, 0.430093", \
+            "0.310022, 0.320218, 0.34061, 0.377619, 0.456086", \
+            "0.361992, 0.372189, 0.392583, 0.429586, 0.508071", \
+            "0.45294, 0.463139, 0.483536, 0.520539, 0.598994", \
+            "0.584122, 0.594316, 0.614705, 0.651697, 0.73017" \
           );
         }
         fall_transition (delay) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.0272832, 0.0358108, 0.0528659, 0.092515, 0.191693", \
-            "0.0272857, 0.0358115, 0.0528633, 0.0925282, 0.19166", \
-            "0.0272907, 0.0358131, 0.052858, 0.0925548, 0.191595", \
-            "0.0272952, 0.0358161, 0.0528579, 0.0925514, 0.191681", \
-            "0.0273109, 0.035829, 0.0528651, 0.0925297, 0.191568" \
+            "0.027329, 0.0358604, 0.0529232, 0.0925622, 0.19173", \
+            "0.0273319, 0.0358597, 0.0529153, 0.0925843, 0.191694", \
+            "0.0273378, 0.0358583, 0.0528993, 0.0926286, 0.191624", \
+            "0.0273078, 0.035839, 0.0529015, 0.0925609, 0.191722", \
+            "0.027331, 0.0358559, 0.0529055, 0.0925514, 0.191669" \
           );
         }
       }
@@ -824,22 +824,22 @@ library (ivlsreg_typ_1p20V_3p30V_25C) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.282962, 0.293091, 0.313349, 0.354724, 0.450781", \
-            "0.308507, 0.318631, 0.338878, 0.380251, 0.476294", \
-            "0.359598, 0.36971, 0.389935, 0.431304, 0.52732", \
-            "0.469466, 0.479537, 0.499677, 0.541023, 0.63711", \
-            "0.633208, 0.642995, 0.662568, 0.703126, 0.798548" \
+            "0.280777, 0.290922, 0.311212, 0.352591, 0.448625", \
+            "0.306362, 0.316501, 0.336779, 0.378153, 0.474188", \
+            "0.357531, 0.367658, 0.387912, 0.429276, 0.525313", \
+            "0.467044, 0.477126, 0.497289, 0.538631, 0.634708", \
+            "0.629819, 0.639608, 0.659185, 0.699742, 0.795138" \
           );
         }
         rise_transition (delay) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.0252554, 0.0358815, 0.0571337, 0.112895, 0.250787", \
-            "0.0252459, 0.0358702, 0.0571188, 0.112877, 0.250783", \
-            "0.0252271, 0.0358477, 0.0570889, 0.11284, 0.250777", \
-            "0.0252548, 0.0358497, 0.0570393, 0.112848, 0.25076", \
-            "0.0259299, 0.0364645, 0.0575336, 0.112744, 0.250162" \
+            "0.0252454, 0.03587, 0.0571191, 0.112904, 0.25079", \
+            "0.0252301, 0.035859, 0.0571169, 0.112892, 0.250786", \
+            "0.0251994, 0.0358371, 0.0571125, 0.112868, 0.250777", \
+            "0.0252626, 0.0358696, 0.0570834, 0.112859, 0.250758", \
+            "0.0259029, 0.036446, 0.0575324, 0.112734, 0.250156" \
           );
         }
       }
@@ -850,22 +850,22 @@ library (ivlsreg_typ_1p20V_3p30V_25C) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.00773261, 0.00777795, 0.00786865, 0.00801655, 0.00813368", \
-            "0.00782274, 0.00786762, 0.00795739, 0.0081046, 0.00822251", \
-            "0.008003, 0.00804696, 0.00813488, 0.0082807, 0.00840018", \
-            "0.00797206, 0.0080097, 0.00808499, 0.0082243, 0.00834696", \
-            "0.00797399, 0.00799838, 0.00804717, 0.00817462, 0.00829646" \
+            "0.0076392, 0.00768581, 0.00777901, 0.00792722, 0.00804407", \
+            "0.0077295, 0.00777563, 0.00786788, 0.00801573, 0.00813314", \
+            "0.0079101, 0.00795527, 0.00804562, 0.00819276, 0.00831126", \
+            "0.00787855, 0.00791739, 0.00799507, 0.00813484, 0.00825794", \
+            "0.00788023, 0.00790577, 0.00795685, 0.00808505, 0.008207" \
           );
         }
         fall_power (energy) {
           index_1 ("0.02, 0.08, 0.2, 0.5, 1.2");
           index_2 ("0.001, 0.004, 0.01, 0.025, 0.06");
           values ( \
-            "0.00785308, 0.00790357, 0.00800456, 0.00811867, 0.00823178", \
-            "0.00796864, 0.00801907, 0.00811991, 0.00823464, 0.00834772", \
-            "0.00819977, 0.00825005, 0.00835061, 0.00846659, 0.00857961", \
-            "0.00827794, 0.00832886, 0.0084307, 0.00854459, 0.00865511", \
-            "0.00837916, 0.00843024, 0.0085324, 0.00864574, 0.00875387" \
+            "0.00790986, 0.00795897, 0.00805717, 0.00817147, 0.00828436", \
+            "0.00802595, 0.00807521, 0.00817373, 0.00828805, 0.00840106", \
+            "0.00825811, 0.00830769, 0.00840686, 0.0085212, 0.00863445", \
+            "0.00833701, 0.00838736, 0.00848807, 0.00860177, 0.00871153", \
+            "0.00844209, 0.00849283, 0.00859429, 0.00870679, 0.00881189" \
           );
         }
       }

@@ -110,6 +110,77 @@ test sequential-search-floor {a value at or below the floor fails without a run}
     list [expr {[tcl::mathfunc::min {*}$probes] > 0}] [dict get $search low]
 } -result {1 0}
 
+# drives a search against a cell whose pass and fail edge in each side
+# state is given, and returns whether its value lies within the resolution
+# past the worst edge, and the state that set it
+proc sided {edges side {stand_in ""}} {
+    set search [sequential::sided [sequential::search probe 0 20e-12 50e-12] [dict keys $edges] $side $stand_in]
+    while {[llength [set asked [sequential::asks search]]]} {
+        set outcomes {}
+        dict for {state value} $asked {
+            dict set outcomes $state [list [expr {$value >= [dict get $edges $state]}] ""]
+        }
+        set search [sequential::take $search [lindex $asked 1] $outcomes]
+    }
+    set past [expr {([dict get $search high] - [tcl::mathfunc::max {*}[dict values $edges]]) * 1e12}]
+    list [within $past 0 [expr {$::resolution * 1e12}]] [dict get $search state]
+}
+
+test sequential-side-worst {the value passes in every side state and lies within the resolution of the worst, in either order} -body {
+    set result {}
+    foreach edges {
+        {together 100e-12 {static 0 0} 118e-12 {static 1 1} 109e-12}
+        {together 110e-12 {static 0 0} 100e-12 {static 1 1} 101e-12}
+    } {
+        lappend result {*}[sided $edges together {static 1 1}]
+    }
+    set result
+} -result {1 {static 0 0} 1 together}
+
+test sequential-side-static {from a static state every other state is checked, and the worse static state takes over} -body {
+    sided {together 100e-12 {static 0 0} 103e-12 {static 1 1} 112e-12} {static 0 0} {static 0 0}
+} -result {1 {static 1 1}}
+
+test sequential-side-one-bit {a one-bit flop has one side state and no check} -body {
+    set search [sequential::sided [sequential::search probe 0 20e-12 50e-12] [sequential::sides ivlsdfrbp_1 hold] together ""]
+    list [sequential::sides ivlsdfrbp_1 hold] [dict get $search unchecked] [sided {together 57e-12} together] \
+        [llength [sequential::sides ivdfrbp2_1 hold]] [sequential::sides ivdfrbp2_1 removal]
+} -result {together {} {1 together} 5 {together {alone 0} {alone 1}}}
+
+test sequential-side-first {a search starts where its table was set, and hold at the first slew in the other kind of state from setup} -body {
+    set sides [sequential::sides ivdfrbp2_1 hold]
+    set worst {"setup of D0 rise" together "setup of D0 fall" {static 0 1} "hold of D1 rise" {static 1 0}}
+    list [sequential::first_side "hold of D0 rise" $worst $sides] [sequential::first_side "hold of D0 fall" $worst $sides] \
+        [sequential::first_side "hold of D1 rise" $worst $sides] [sequential::first_side "setup of D1 rise" $worst $sides]
+} -result {{{static 1 1} {static 1 1}} {together {static 1 1}} {{static 1 0} {static 1 0}} {together {static 1 1}}}
+
+test sequential-side-missing {an outcome missing for the probed or a checked side state stops the search} -body {
+    set search [sequential::sided [sequential::search probe 0 20e-12 50e-12] [sequential::sides ivdfrbp2_1 setup] {static 1 1} {static 1 1}]
+    sequential::asks search
+    catch {sequential::take $search 0 {together {1 {}}}} probed
+    dict set search low 0
+    dict set search high 1e-12
+    catch {sequential::take $search 1e-12 {together {1 {}} {static 0 0} {1 {}} {static 1 0} {1 {}}}} checked
+    list $probed $checked
+} -result {{probe: no outcome in the side state static 1 1} {probe: no outcome in the side state static 0 1}}
+
+# The static bit keeps its data level, starts with its stored level, must
+# end with its data, and has no edge.
+test sequential-static-probe {a bit in a static side state holds its data and takes it at the clock edge} -body {
+    set trial [sequential::data_probe ivdfrbp2_1 typ hold {{rise -50e-12} {static 1 0}} 300e-12]
+    list [dict get $trial start D0] [dict get $trial start D1] [dict get $trial state] [dict get $trial expected] \
+        [lsort -unique [lmap event [dict get $trial events] {lindex $event 0}]]
+} -result {0 1.2 {1 0} {0 1} {CLK D0}}
+
+test sequential-garbled-probe {a data probe that is neither an edge nor a static state is refused} -body {
+    set result {}
+    foreach probe {{sideways 1e-12} {static 2 0} {rise} {rise late}} {
+        catch {sequential::data_probe ivdfrbp2_1 typ setup [list {rise 0} $probe] 40e-12} message
+        lappend result $message
+    }
+    set result
+} -result {{D1 has no data probe 'sideways 1e-12'} {D1 has no data probe 'static 2 0'} {D1 has no data probe 'rise'} {D1 has no data probe 'rise late'}}
+
 # worst and later values
 
 test sequential-combine-slower-bit {several bits pass only together, with the later delay, in either order} -body {
@@ -182,33 +253,35 @@ test sequential-stuck-output {a cell whose Q0 cannot switch fails the first cloc
     set message
 } -match glob -result {CLK edge at slew 0.08 ns, load 0.01 pF: Q0 is not at 0 by * ns}
 
-# A setup time found by the search must pass in a fresh run at its value and
-# fail 30 % short of it. A value twice the edge passes both, and half of it
-# or the falling edge's (near 0) fails the first.
-test sequential-setup-check {the rising setup time passes at its value and fails 30 % short of it} -body {
-    set groups [sequential::groups ivdfrbp2_1 setup 0 0.04]
-    set groups [lrange $groups 0 0]
+# A setup time found by the search must pass in fresh runs at its value,
+# with both bits rising together and with each bit alone beside the static
+# state that stands in for all, and fail 30 % short of it. A value twice the
+# edge passes all, and half of it or the falling edge's (near 0) fails the
+# first.
+test sequential-setup-check {the rising setup time passes in its side states and fails 30 % short of it} -body {
+    set groups [lrange [sequential::groups ivdfrbp2_1 setup 0 0.04] 0 0]
+    set sides [sequential::sides ivdfrbp2_1 setup]
     set searches {}
     foreach name [sequential::members [lindex $groups 0]] {
-        dict set searches $name [sequential::search $name 80e-12 16e-12 50e-12]
+        dict set searches $name [sequential::sided [sequential::search $name 80e-12 16e-12 50e-12] $sides together {static 1 1}]
     }
     set probes {{rise 0} {rise 0}}
     set session [sequential::session ivdfrbp2_1 typ $flat $folder/session \
         [sequential::data_probe ivdfrbp2_1 typ setup $probes 40e-12]]
     set searches [sequential::rounds setup session $groups $searches]
     sequential::finish $session
-    set values [lmap name [dict keys $searches] {dict get $searches $name high}]
+    lassign [lmap name [dict keys $searches] {dict get $searches $name high}] first second
     set trials {}
-    foreach share {1 0.7} {
-        set probes [lmap value $values {list rise [expr {$share * $value}]}]
+    foreach probes [list [list "rise $first" "rise $second"] [list "rise $first" {static 1 1}] \
+            [list {static 1 1} "rise $second"] [list "rise [expr {0.7 * $first}]" "rise [expr {0.7 * $second}]"]] {
         lappend trials [sequential::data_probe ivdfrbp2_1 typ setup $probes 40e-12]
     }
     set waves [sequential::simulate ivdfrbp2_1 typ $flat $folder check $trials]
     set result [lmap trial $trials wave $waves {
         lmap verdict [sequential::verdicts ivdfrbp2_1 typ $trial $wave] {lindex $verdict 0}
     }]
-    list [expr {[lindex $values 0] > 50e-12}] $result
-} -result {1 {{1 1} {0 0}}}
+    list [expr {$first > 50e-12 && $second > 50e-12}] $result
+} -result {1 {{1 1} {1 1} {1 1} {0 0}}}
 
 # The flops' maximum step against a tenth of it, on the extracted netlists at
 # the slow corner, at the smallest and the largest slew and load of the

@@ -44,22 +44,22 @@ module ivdfrbp2_1 (D0, D1, CLK, RESET_B, Q0, Q1, Q_N0, Q_N1);
 
     specify
         // each delay and limit at the middle index of every table axis
-        (posedge CLK => (Q0 : D0)) = (0.302096, 0.287237);
-        (negedge RESET_B => (Q0 : 1'b0)) = (0.303948);
-        (posedge CLK => (Q1 : D1)) = (0.302096, 0.287242);
-        (negedge RESET_B => (Q1 : 1'b0)) = (0.304801);
-        (posedge CLK => (Q_N0 : D0)) = (0.386403, 0.392654);
-        (negedge RESET_B => (Q_N0 : 1'b1)) = (0.389084);
-        (posedge CLK => (Q_N1 : D1)) = (0.386407, 0.392657);
-        (negedge RESET_B => (Q_N1 : 1'b1)) = (0.389935);
-        $width(posedge CLK, 0.164318, 0, notifier);
-        $width(negedge CLK, 0.201285, 0, notifier);
-        $width(negedge RESET_B, 0.181233, 0, notifier);
-        $setuphold(posedge CLK, posedge D0, 0.182661, -0.180244, notifier_IQ0);
-        $setuphold(posedge CLK, negedge D0, 0.134102, -0.131686, notifier_IQ0);
-        $setuphold(posedge CLK, posedge D1, 0.184408, -0.181198, notifier_IQ1);
-        $setuphold(posedge CLK, negedge D1, 0.129384, -0.131384, notifier_IQ1);
-        $recrem(posedge RESET_B, posedge CLK, 0.196474, -0.189224, notifier);
+        (posedge CLK => (Q0 : D0)) = (0.302051, 0.285208);
+        (negedge RESET_B => (Q0 : 1'b0)) = (0.301787);
+        (posedge CLK => (Q1 : D1)) = (0.302051, 0.285214);
+        (negedge RESET_B => (Q1 : 1'b0)) = (0.302684);
+        (posedge CLK => (Q_N0 : D0)) = (0.384548, 0.392581);
+        (negedge RESET_B => (Q_N0 : 1'b1)) = (0.387019);
+        (posedge CLK => (Q_N1 : D1)) = (0.384553, 0.392583);
+        (negedge RESET_B => (Q_N1 : 1'b1)) = (0.387912);
+        $width(posedge CLK, 0.163651, 0, notifier);
+        $width(negedge CLK, 0.20449, 0, notifier);
+        $width(negedge RESET_B, 0.180497, 0, notifier);
+        $setuphold(posedge CLK, posedge D0, 0.187117, -0.175572, notifier_IQ0);
+        $setuphold(posedge CLK, negedge D0, 0.140862, -0.138862, notifier_IQ0);
+        $setuphold(posedge CLK, posedge D1, 0.188039, -0.171226, notifier_IQ1);
+        $setuphold(posedge CLK, negedge D1, 0.140074, -0.132764, notifier_IQ1);
+        $recrem(posedge RESET_B, posedge CLK, 0.19618, -0.181367, notifier);
     endspecify
 endmodule
 `endcelldefine

@@ -16,7 +16,17 @@ Every table point of a combinational cell is one transient in which the input ri
 
 Every internal energy, of an output or of an input pin, is kept for each supply from that supply's own current in the same transient, and the Liberty has one `internal_power` group for each supply of the cell, with its `related_pg_pin`, under the same pin and `related_pin`. In ivls_lh_1 and ivlsdfrbp_1 the VDD group holds the core's energy and the VDDH group the output stage's, with the load's CV² taken from VDDH alone. ivdfrbp2_1 has one group, on VDD. Added together, the groups give the energy of all supplies, the figure that OpenSTA's report_power and signoff's energy comparison use.
 
-A flip-flop's table points are simulated with every bit switching the same way, which is the slowest side state, and the reset arcs with the clock low for Q and high for Q_N, for the same reason. The points at a slew of 0.08 ns and a load of 4 fF are interpolated, not simulated (at most 3.5 % from a full table where it was compared). Setup, hold, recovery and removal are one-dimensional tables over clock slew, and the constrained pin is driven at the clock's slew, as signoff drives it when it simulates a constraint again. Each is searched for the earliest passing time, within 4 ps of a failing one, with every bit of a cell searched in the same transient, each bit with its own data edge. A bit passes when, at the settle time after the last edge, each output is within 10 % of its swing of the level it should hold and no output that should hold has moved half its swing. Minimum pulse widths are searched the same way.
+A flip-flop's table points are simulated with every bit switching the same way, which is the slowest side state, and the reset arcs with the clock low for Q and high for Q_N, for the same reason. The points at a slew of 0.08 ns and a load of 4 fF are interpolated, not simulated (at most 3.5 % from a full table where it was compared). Setup, hold, recovery and removal are one-dimensional tables over clock slew, and the constrained pin is driven at the clock's slew, as signoff drives it when it simulates a constraint again. Each is searched for the earliest passing time, within 4 ps of a failing one. A bit passes when, at the settle time after the last edge, each output is within 10 % of its swing of the level it should hold and no output that should hold has moved half its swing. Minimum pulse widths are searched the same way.
+
+A constraint of a multi-bit flop must hold whatever the other bits do, and each table point takes the worst of these side states:
+
+| side state | other bits | transients a probe |
+|---|---|---|
+| together | data moves with this bit's, within 4 ps | one for all bits |
+| static | data held at 0 or 1, storing 0 or 1 (four states), as signoff simulates a constraint again | one for each bit |
+| alone (recovery and removal) | D at 0, while the bit at stake has D at 1 | one for each bit |
+
+In ivdfrbp2_1 the other bit's data edge couples onto the shared clock pair and moves the capture by up to 10 ps, one way for rising data and the other for falling data, while the four static states lie within 1.5 ps of each other. At typ and a clock slew of 0.3 ns, rising data at D0 needs a setup of 185 ps with both bits together and 176 ps beside a static bit, and a hold of −185 ps together and −176 ps beside a static bit, so that its setup is set together and its hold by a static state. A search runs in the side state that set its table at the slew before. At the first slew, setup and recovery start together, and hold and removal in the other kind of state from their partner's. The value that it finds is then simulated in the other side states: from the state together in one static state, which stands in for all four, and from any other state in every other one. A state that fails there takes the search over, with that value as its failing side. A one-bit flop has the state together alone and no such check.
 
 Each bench's maximum time step keeps its delays within 1 % of a run at a tenth of it, and a test holds that: 1 ns for the combinational tables (the test time-step in tests/char.test, on ivls_lh_1 at the slow corner) and 3 ns for the flip-flops (sequential-time-step in tests/sequential.test, on both flops at the slow corner, at the smallest and largest slew and load). Where anything moves, ngspice's truncation tolerance sets a much smaller step than either.
 
