@@ -303,11 +303,11 @@ library (ivlsreg_fast_1p32V_3p60V_m40C) {
         timing_type : setup_rising;
         rise_constraint (constraint) {
           index_1 ("0.04, 0.3, 1.2");
-          values ("0.0882685, 0.134481, 0.214445");
+          values ("0.0882685, 0.134481, 0.21451");
         }
         fall_constraint (constraint) {
           index_1 ("0.04, 0.3, 1.2");
-          values ("0.0752616, 0.0932034, 0.145266");
+          values ("0.0752616, 0.0932034, 0.15296");
         }
       }
       timing () {
@@ -315,11 +315,11 @@ library (ivlsreg_fast_1p32V_3p60V_m40C) {
         timing_type : hold_rising;
         rise_constraint (constraint) {
           index_1 ("0.04, 0.3, 1.2");
-          values ("-0.0850673, -0.13128, -0.211244");
+          values ("-0.0850673, -0.126613, -0.200079");
         }
         fall_constraint (constraint) {
           index_1 ("0.04, 0.3, 1.2");
-          values ("-0.0720605, -0.0900022, -0.148288");
+          values ("-0.0712616, -0.0892034, -0.146297");
         }
       }
     }
@@ -350,7 +350,7 @@ library (ivlsreg_fast_1p32V_3p60V_m40C) {
         }
         fall_constraint (constraint) {
           index_1 ("0.04, 0.3, 1.2");
-          values ("0.0725212, 0.0904509, 0.139374");
+          values ("0.0725212, 0.0944509, 0.150329");
         }
       }
       timing () {
@@ -358,11 +358,11 @@ library (ivlsreg_fast_1p32V_3p60V_m40C) {
         timing_type : hold_rising;
         rise_constraint (constraint) {
           index_1 ("0.04, 0.3, 1.2");
-          values ("-0.0858025, -0.134341, -0.214993");
+          values ("-0.0858025, -0.126341, -0.198993");
         }
         fall_constraint (constraint) {
           index_1 ("0.04, 0.3, 1.2");
-          values ("-0.06932, -0.0872498, -0.142419");
+          values ("-0.0685212, -0.0864509, -0.142329");
         }
       }
     }
@@ -427,7 +427,7 @@ library (ivlsreg_fast_1p32V_3p60V_m40C) {
         timing_type : removal_rising;
         rise_constraint (constraint) {
           index_1 ("0.04, 0.3, 1.2");
-          values ("-0.0964739, -0.133012, -0.227588");
+          values ("-0.0932728, -0.125811, -0.216387");
         }
       }
       timing () {

@@ -307,7 +307,7 @@ library (ivlsreg_slow_1p08V_3p00V_125C) {
         }
         fall_constraint (constraint) {
           index_1 ("0.04, 0.3, 1.2");
-          values ("0.214733, 0.210408, 0.304055");
+          values ("0.214733, 0.214431, 0.315599");
         }
       }
       timing () {
@@ -315,11 +315,11 @@ library (ivlsreg_slow_1p08V_3p00V_125C) {
         timing_type : hold_rising;
         rise_constraint (constraint) {
           index_1 ("0.04, 0.3, 1.2");
-          values ("-0.224811, -0.271884, -0.453");
+          values ("-0.219244, -0.260763, -0.429879");
         }
         fall_constraint (constraint) {
           index_1 ("0.04, 0.3, 1.2");
-          values ("-0.214733, -0.210408, -0.308055");
+          values ("-0.214733, -0.210431, -0.309171");
         }
       }
     }
@@ -346,11 +346,11 @@ library (ivlsreg_slow_1p08V_3p00V_125C) {
         timing_type : setup_rising;
         rise_constraint (constraint) {
           index_1 ("0.04, 0.3, 1.2");
-          values ("0.226884, 0.276135, 0.459246");
+          values ("0.226884, 0.276135, 0.459245");
         }
         fall_constraint (constraint) {
           index_1 ("0.04, 0.3, 1.2");
-          values ("0.210846, 0.202745, 0.298389");
+          values ("0.210846, 0.210696, 0.312298");
         }
       }
       timing () {
@@ -358,11 +358,11 @@ library (ivlsreg_slow_1p08V_3p00V_125C) {
         timing_type : hold_rising;
         rise_constraint (constraint) {
           index_1 ("0.04, 0.3, 1.2");
-          values ("-0.223069, -0.27632, -0.455855");
+          values ("-0.219254, -0.256505, -0.425615");
         }
         fall_constraint (constraint) {
           index_1 ("0.04, 0.3, 1.2");
-          values ("-0.210846, -0.204745, -0.300389");
+          values ("-0.210846, -0.204696, -0.300555");
         }
       }
     }
@@ -427,7 +427,7 @@ library (ivlsreg_slow_1p08V_3p00V_125C) {
         timing_type : removal_rising;
         rise_constraint (constraint) {
           index_1 ("0.04, 0.3, 1.2");
-          values ("-0.255981, -0.298811, -0.478913");
+          values ("-0.252166, -0.282996, -0.449098");
         }
       }
       timing () {

@@ -307,7 +307,7 @@ library (ivlsreg_typ_1p20V_3p30V_25C) {
         }
         fall_constraint (constraint) {
           index_1 ("0.04, 0.3, 1.2");
-          values ("0.129673, 0.136862, 0.220818");
+          values ("0.129673, 0.140862, 0.229161");
         }
       }
       timing () {
@@ -315,11 +315,11 @@ library (ivlsreg_typ_1p20V_3p30V_25C) {
         timing_type : hold_rising;
         rise_constraint (constraint) {
           index_1 ("0.04, 0.3, 1.2");
-          values ("-0.13114, -0.183371, -0.305657");
+          values ("-0.127595, -0.175572, -0.289858");
         }
         fall_constraint (constraint) {
           index_1 ("0.04, 0.3, 1.2");
-          values ("-0.129673, -0.136862, -0.222818");
+          values ("-0.129673, -0.138862, -0.221495");
         }
       }
     }
@@ -346,11 +346,11 @@ library (ivlsreg_typ_1p20V_3p30V_25C) {
         timing_type : setup_rising;
         rise_constraint (constraint) {
           index_1 ("0.04, 0.3, 1.2");
-          values ("0.132062, 0.188039, 0.312559");
+          values ("0.132062, 0.188039, 0.312533");
         }
         fall_constraint (constraint) {
           index_1 ("0.04, 0.3, 1.2");
-          values ("0.128086, 0.134074, 0.214125");
+          values ("0.128086, 0.140074, 0.226662");
         }
       }
       timing () {
@@ -358,11 +358,11 @@ library (ivlsreg_typ_1p20V_3p30V_25C) {
         timing_type : hold_rising;
         rise_constraint (constraint) {
           index_1 ("0.04, 0.3, 1.2");
-          values ("-0.132062, -0.185447, -0.309966");
+          values ("-0.127249, -0.171226, -0.287719");
         }
         fall_constraint (constraint) {
           index_1 ("0.04, 0.3, 1.2");
-          values ("-0.125679, -0.131667, -0.215719");
+          values ("-0.126086, -0.132764, -0.214059");
         }
       }
     }
@@ -427,7 +427,7 @@ library (ivlsreg_typ_1p20V_3p30V_25C) {
         timing_type : removal_rising;
         rise_constraint (constraint) {
           index_1 ("0.04, 0.3, 1.2");
-          values ("-0.14916, -0.189773, -0.321658");
+          values ("-0.144753, -0.181367, -0.301251");
         }
       }
       timing () {

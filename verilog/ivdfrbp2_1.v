@@ -55,11 +55,11 @@ module ivdfrbp2_1 (D0, D1, CLK, RESET_B, Q0, Q1, Q_N0, Q_N1);
         $width(posedge CLK, 0.163651, 0, notifier);
         $width(negedge CLK, 0.20449, 0, notifier);
         $width(negedge RESET_B, 0.180497, 0, notifier);
-        $setuphold(posedge CLK, posedge D0, 0.187117, -0.183371, notifier_IQ0);
-        $setuphold(posedge CLK, negedge D0, 0.136862, -0.136862, notifier_IQ0);
-        $setuphold(posedge CLK, posedge D1, 0.188039, -0.185447, notifier_IQ1);
-        $setuphold(posedge CLK, negedge D1, 0.134074, -0.131667, notifier_IQ1);
-        $recrem(posedge RESET_B, posedge CLK, 0.19618, -0.189773, notifier);
+        $setuphold(posedge CLK, posedge D0, 0.187117, -0.175572, notifier_IQ0);
+        $setuphold(posedge CLK, negedge D0, 0.140862, -0.138862, notifier_IQ0);
+        $setuphold(posedge CLK, posedge D1, 0.188039, -0.171226, notifier_IQ1);
+        $setuphold(posedge CLK, negedge D1, 0.140074, -0.132764, notifier_IQ1);
+        $recrem(posedge RESET_B, posedge CLK, 0.19618, -0.181367, notifier);
     endspecify
 endmodule
 `endcelldefine
