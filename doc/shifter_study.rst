@@ -191,6 +191,48 @@ With the -40 C fits the square law predicts the lowest VDD at which the latch fl
 
 This separates the three shares of the distance. The square law puts the flip point 34 mV (ss) and 48 mV (sf) too high and asks for 1.5 and 2.0 times the (W/L)_N that ngspice needs, although each fit is within 1.7 % inside its window. Most of that error is the saturation assumption. At the flip point the latch PMOS has only about 0.9 V across it and carries 14.2 uA against the 21.5 uA that it carries saturated, at ss and -40 C, in a one-off ngspice run of the two devices that was not kept. The parasitics move the flip point by less than the 2 mV of the bisection. The 10 ns window costs 53 mV at ss and 58 mV at sf, because near its flip point the latch takes far longer than 10 ns to turn over. The drawn (W/L)_N of 4.44 is 3.1 times the ngspice bound at ss, which is the margin that the mismatch rows draw on.
 
+Mismatch
+--------
+
+Two rows of the specification hold the up-shifter against mismatch at -40 C, VDD 0.95 V (VDDL_min) and VDDH 3.6 V, with the ss models (slow) and the sf models (sf_cold). signoff draws each sample from the kit's mismatch libraries with a fixed seed, the sample's number, so that sample N is the same draw in every bench and at both corners. A sample switches when X crosses VDDH/2 within 10 ns of A crossing VDD/2, on both edges, into 10 fF.
+
+switching_yield runs one two-edge transient a sample (benches/ivls_lh_1_switching.sp) over 300 samples, and every sample must switch. With no failure in 300, the yield is at least 99.0 % at 95 % confidence (0.05 to the power 1/300). A stays high 2 ns past the rising edge's window before it falls, because a latch that has not settled falls early: with A falling right at the end of the window, the nominal extracted cell fell in 1.8 ns where it takes 9.5 ns once settled. The bench also prints the lv input inverter's delay, which every sample has, so that a run in which no sample switches still shows its mismatch and fails the row instead of being refused.
+
+contention_margin bisects VDD within each of 100 samples (benches/ivls_lh_1_margin.sp), keeping the sample's mismatch across the runs, for the lowest VDD at which the sample switches, to 4 mV. The margin is VDDL_min less that VDD. The search starts at 0.95 V plus or minus 60 mV and widens by 60 mV, up to four times, until it holds a VDD that switches and one that does not, and a sample that ends at a search limit prints no margin, which fails the row. It took 6 or 7 transients a sample. The row requires the mean less 3 sigma to be at least 0 mV, which assumes a normal tail (0.13 % of samples beyond 3 sigma).
+
+Both benches use a 50 ps maximum step, which kept both delays within 0.5 % of a 5 ps run on the nominal extracted cell at both corners, where 100 ps moved them by up to 1.3 %.
+
+.. list-table:: ivls_lh_1, SIGNOFF_RUN
+   :header-rows: 1
+
+   * - corner
+     - yield (failing of 300)
+     - 95 % lower bound
+     - margin mean (mV)
+     - sigma (mV)
+     - mean less 3 sigma (mV)
+     - least margin (mV), seed
+   * - slow (ss)
+     - 100 % (0)
+     - 99.0 %
+     - 77.7
+     - 6.8
+     - 57.5
+     - 56.3, 86
+   * - sf_cold (sf)
+     - 100 % (0)
+     - 99.0 %
+     - 109.1
+     - 6.8
+     - 88.7
+     - 90.0, 86
+
+The nominal cell's lowest switching VDD is 0.868 V at ss and 0.836 V at sf (Minimum VDDL above), 82 and 114 mV below 0.95 V. The mean margins lie about 5 mV below those, and about 2 mV of that is the bisection's, since each sample's figure is taken at the switching end of a bracket up to 4 mV wide. A sigma of 6.8 mV puts the worse corner's mean less 3 sigma at 57 mV. tools/mismatch.tcl reads each sample's output that signoff leaves (``make mismatch``, which CI runs after signoff) and lists failing samples by seed, which the signoff report, keeping only each row's worst value, cannot.
+
+ivlsdfrbp_1's hv stage has a latch of its own (0.30/1.50 um), so it has its own yield row, switching_yield_lsdfrbp, over 300 samples on a 23.6 ns bench (benches/ivlsdfrbp_1_switching.sp) in which two CLK edges move the slave both ways, with Q crossing VDDH/2 within 10 ns of CLK crossing VDD/2. The extracted cell switches down to 0.853 V with the ss models and 0.819 V with the sf models (bisection to 2 mV at -40 C and VDDH 3.6 V), so the row runs at slow alone. All 300 samples switch in SIGNOFF_RUN. Its margin row waits for a trim of that latch.
+
+The planted fault tests/faults/lh_1_latch_pmos_widened.patch widens ivls_lh_1's latch PMOS from 0.30/2.00 um to 0.54/1.50 um in the schematic and the layout alike. The nominal faulted cell still switches at 0.95 V (its lowest switching VDD is 0.944 V at ss and 0.916 V at sf, with delays of 7.9 and 7.6 ns at ss), but 86 of 300 samples fail at slow and none at sf_cold, so switching_yield fails, which the fault check requires.
+
 Measure set beside the kit
 --------------------------
 
