@@ -86,11 +86,11 @@ proc group {text name} {
 }
 
 # the specification's own rows
-test rows-specification {the three Monte Carlo rows of the specification are read} -body {
+test rows-specification {the Monte Carlo rows of the configuration are read: the specification's three and the project's row for ivlsdfrbp_1} -body {
     lmap row [mismatch::rows signoff/ivlsreg.toml] {
         list [dict get $row name] [dict get $row bench] [dict get $row samples] [dict get $row statistic] [dict get $row corners]
     }
-} -result {{switching_yield switching 300 worst {slow sf_cold}} {contention_margin margin 100 3sigma {slow sf_cold}} {contention_margin_sigma margin 100 sigma {slow sf_cold}}}
+} -result {{switching_yield switching 300 worst {slow sf_cold}} {contention_margin margin 100 3sigma {slow sf_cold}} {contention_margin_sigma margin 100 sigma {slow sf_cold}} {switching_yield_lsdfrbp switching_lsdfrbp_1 300 worst slow}}
 
 test rows-folder-name {a sample's folder is named as signoff names it} -body {
     mismatch::point_prefix sf_cold [dict get [lindex [mismatch::rows signoff/ivlsreg.toml] 0] at]
