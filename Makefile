@@ -123,7 +123,7 @@ $(STUDY)/contention.txt: $(CONTENTION_SOURCES) $(BUILD)/extracted/ivls_lh_1.spic
 	@$(call timed,study contention,tclsh tools/contention.tcl study $(STUDY)/contention $@)
 
 # minimum VDDL
-$(STUDY)/minimum_vddl.txt: tools/minimum_vddl.tcl benches/hv_nmos_threshold.sp benches/hv_nmos_threshold_spread.sp char/spice.tcl char/wave.tcl .spiceinit
+$(STUDY)/minimum_vddl.txt: tools/minimum_vddl.tcl tools/mismatch.tcl benches/hv_nmos_threshold.sp benches/hv_nmos_threshold_spread.sp char/spice.tcl char/wave.tcl .spiceinit
 	@mkdir -p $(STUDY)
 	@$(call timed,study minimum_vddl,tclsh tools/minimum_vddl.tcl $(STUDY)/minimum_vddl $@)
 

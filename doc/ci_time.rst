@@ -3,6 +3,92 @@ CI time
 
 CI must end within 60 minutes on a 2-core machine. The plan's budget is 3 minutes for installation, 2 for layout and extraction, 16 for characterisation, 3 for block place and route, 3 for the project's own tests and 33 for signoff, of which the Monte Carlo rows may take 8. It has no line for the studies of ``make study``, whose time is taken from the slack of layout and extraction. .ci/run prints the wall time of each stage, and the Makefile prints those of each characterisation job, each study, the own tests and signoff.
 
+Run of commit 1bfc3f9
+---------------------
+
+.ci/run on a fresh clone of commit 1bfc3f9, with an empty HOME, pinned to two cores (``taskset -c 0,1``) of an 8-core machine, on 2026-12-20, with ivdfrbp2_1 redrawn, the constraints of a multi-bit flop searched in the worst side state, the clock-energy bench and the Monte Carlo rows and fault. Nothing else ran on the machine during the run; the start-up figure below was measured after it ended. It ended green, with SIGNOFF OPEN, in 2,514 s, but the Monte Carlo share is over its 8 minutes (below).
+
+.. list-table::
+   :header-rows: 1
+
+   * - stage
+     - wall time (s)
+     - budget (s)
+   * - .ci/install (nothing was missing, so apt did not run)
+     - 0
+     - 180
+   * - layout and extraction (``make layout extract``, three cells)
+     - 7
+     - 120
+   * - characterisation (``make -j2 characterise verilog``, three cells at three corners)
+     - 728
+     - 960
+   * - block place and route (``make block``; routing took 95 s of it)
+     - 97
+     - 180
+   * - study (``make -j2 study``)
+     - 31
+     -
+   * - ``make -j2`` (nothing left to build)
+     - 0
+     -
+   * - own tests (``tclsh tests/all.tcl``, 375 tests)
+     - 150
+     - 180
+   * - signoff (``signoff run signoff/ivlsreg.toml``)
+     - 1,501
+     - 1,980
+   * - mismatch report (``make mismatch``)
+     - 0
+     -
+   * - whole run
+     - 2,514
+     - 3,600
+
+Of signoff's checks, spec took 1,121 s, arcs 589 s, faults 378 s, logic 312 s, routed 86 s, abutment 65 s and drc 34 s, side by side on the two cores. The characterisation jobs took 9, 8 and 10 s for ivls_lh_1, 277, 335 and 277 s for ivdfrbp2_1 and 153, 163 and 155 s for ivlsdfrbp_1 at typ, slow and fast, 1,387 CPU-seconds in all against 694 in the run of commit db2e850. Most of the growth is ivdfrbp2_1's: its setup, hold, recovery and removal are now searched with the other bit in each side state and checked in the others.
+
+Monte Carlo share
+^^^^^^^^^^^^^^^^^
+
+The Monte Carlo item asked for this count before its rows were switched on. The cost of one run of each bench was measured in scratch runs while the benches were written, but the count was written here only after the rows ran in CI, in the run above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - work
+     - runs
+     - CPU-seconds a run
+     - CPU-seconds
+   * - switching_yield, benches/ivls_lh_1_switching.sp, 300 samples at slow and sf_cold, one 22.2 ns transient at a 50 ps step
+     - 600
+     - 0.61
+     - 365
+   * - contention_margin and contention_margin_sigma (one bench), benches/ivls_lh_1_margin.sp, 100 samples at slow and sf_cold, 6 or 7 transients a sample
+     - 200
+     - 1.76
+     - 351
+   * - switching_yield_lsdfrbp, benches/ivlsdfrbp_1_switching.sp, 300 samples at slow, one 23.6 ns transient at a 100 ps step
+     - 300
+     - 0.93
+     - 279
+   * - the fault lh_1_latch_pmos_widened, which runs switching_yield again at both corners
+     - 600
+     - 0.57 to 0.63
+     - 340 to 376
+   * - all
+     - 1,700
+     -
+     - about 1,360, 11.3 minutes on 2 cores
+
+In the run above, the samples of switching ran from 22:37:40 to 22:44:16 (396 s, beside the end of the arcs check), those of margin to 22:47:06 (170 s) and those of switching_lsdfrbp_1 from 22:47:27 to 22:50:06 (159 s), and the faults check, with the 600 runs of the widened PMOS in it, took 378 s. That agrees with the count. The share is over the plan's 8 minutes by about 3.3 minutes, and it is on signoff/pending.
+
+Most of it is start-up. signoff starts one ngspice for each sample, and each loads the OSDI models and parses the kit's model libraries. On the same machine, 20 runs of a sample's deck from the run above (slow, sample 20) with the transient cut to 0.2 ns took 0.46 CPU-seconds each, against 0.59 for the whole deck. The 1,700 runs spend about 780 CPU-seconds, 6.5 minutes on 2 cores, in start-up alone, whatever the benches do. Cuts on the project's side were found and not made, since together they would leave the share at about 9.5 minutes: ``alter`` in place of ``alterparam`` and ``reset`` in the margin bench (about 60 CPU-seconds), a shorter ivlsdfrbp_1 bench (about 90) and a first bracket placed nearer each corner's nominal lowest switching VDD (about 40).
+
+Nine cells
+^^^^^^^^^^
+
+By the count and ratios used in the run of commit ded1288 below (ivdfrbp4_1 at twice ivdfrbp2_1, ivedfrbp2_1 at 1.1 times it, ivls_lh_en_1 at twice ivls_lh_1 and the other combinational cells at one ivls_lh_1 each), the nine cells' characterisation comes to about 4,190 CPU-seconds, 35 minutes on 2 cores, against the budget of 16. If signoff's checks other than the Monte Carlo rows (about 820 s of its 1,501) grew in the same ratio, 3.0, signoff would take about 3,160 s against its 1,980. Both are estimates by count, not runs, and with them CI would not end within 60 minutes. A cut by count in the side-state searches of the multi-bit flops, and a measured signoff time, come before ivdfrbp4_1 and ivedfrbp2_1. This is on signoff/pending.
+
 Run of commit 1fa35c0
 ---------------------
 
@@ -197,4 +283,4 @@ Run of commit e80f392
      - 44
      - 3600
 
-Signoff judged one cell, ivls_lh_1, so its 35 s are the cost of one cell. Of its checks, abutment took 32 s and drc 24 s, running side by side; faults (one planted fault through lvs) took 2 s. Characterisation, extraction for characterisation, and the block are not in CI yet, so their stages have no time (plan:ci:characterisation_time in signoff/pending).
+Signoff judged one cell, ivls_lh_1, so its 35 s are the cost of one cell. Of its checks, abutment took 32 s and drc 24 s, running side by side; faults (one planted fault through lvs) took 2 s. Characterisation, extraction for characterisation, and the block are not in CI yet, so their stages have no time (plan:ci:characterisation_time in signoff/pending at the time, closed when characterisation first ran in CI).

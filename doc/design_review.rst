@@ -37,15 +37,15 @@ Serious findings
    * - S6
      - With no time limit a stand-in "switches" at 0.88 V after 174 ns.
      - A sample switches when X crosses VDDH/2 within 10 ns of A crossing VDD/2, on both edges, into 10 fF.
-     - benches/ivls_lh_1_switch.sp uses the definition on the schematic (tested in tests/bench.test), and the benches switching, margin and minimum_vddl use it on the extracted cell (tests/mismatch.test and tests/minimum_vddl.test run them on the schematic). switching_yield and contention_margin are met at slow and sf_cold in SIGNOFF_RUN (doc/shifter_study.rst, Mismatch).
+     - benches/ivls_lh_1_switch.sp uses the definition on the schematic (tested in tests/bench.test), and the benches switching, margin and minimum_vddl use it on the extracted cell (tests/mismatch.test and tests/minimum_vddl.test run them on the schematic). switching_yield and contention_margin are met at slow and sf_cold in the signoff run inside the .ci/run of commit 1bfc3f9 (doc/shifter_study.rst, Mismatch).
    * - S7
      - A 99.5 % mean row over 200 samples passes one failure, which shows only 97.6 % at 95 % confidence.
      - 300 samples that must all switch, and a 100-sample margin row (mean less 3 sigma at least 0).
-     - switching_yield (300 samples at each corner, all switching) and contention_margin (mean less 3 sigma 57.5 mV at slow and 88.7 mV at sf_cold) in SIGNOFF_RUN, and the fault lh_1_latch_pmos_widened, which fails 86 of 300 samples at slow, so the row can fail.
+     - switching_yield (300 samples at each corner, all switching) and contention_margin (mean less 3 sigma 57.5 mV at slow and 88.7 mV at sf_cold) in the signoff run inside the .ci/run of commit 1bfc3f9, and the fault lh_1_latch_pmos_widened, which fails 86 of 300 samples at slow, so the row can fail.
    * - S8
      - The Monte Carlo and characterisation of the first plan need 40 to 100 CPU-minutes and about 23 hours on 2 cores.
      - One transient a yield sample, bisection on 100 samples, 3-point constraint tables, one thread a run, stage times printed by CI.
-     - ci_time.rst for layout, own tests and signoff. Characterisation is not measured yet (plan:ci:characterisation_time).
+     - open: ci_time.rst gives every stage of the .ci/run of commit 1bfc3f9, characterisation and the Monte Carlo rows included (2,514 s in all). The Monte Carlo share is 11.3 minutes against 8 (plan:ci:monte_carlo_share), and by count the nine cells' characterisation would take about 35 minutes against 16 (plan:ci:nine_cells).
    * - S9
      - A VDDH-to-VDD strap drawn only in the layout stops at lvs, since ``signoff extract`` then writes no netlist, so it never reaches the domain check.
      - The fault ties the island and latch PMOS bodies to VDD in layout and schematic alike, so only the domain check fails.
@@ -128,11 +128,11 @@ Each case was read against the plan and, where one serves, the shortest run that
    * - 4
      - The yield and margin rows ran only at ss.
      - The corner sf_cold (sf models, -40 C, 0.95 V, VDDH 3.6 V) was added, and switching_yield, contention_margin, contention_margin_sigma and vddl_min run at slow and sf_cold. On ivls_lh_1's schematic (benches/ivls_lh_1_switch.sp with the models and VDD changed by hand, 10 mV steps) the lowest VDD that switches both ways within 10 ns is 0.87 V at ss and 0.84 V at sf, so for this sizing sf is the easier corner, not the harder one: the kit's hv NMOS is stronger at sf, and the 2 um latch PMOS moves little.
-     - closed: the rows run at both corners in SIGNOFF_RUN, and the extracted cell agrees (0.868 V at ss against 0.836 V at sf in the row vddl_min)
+     - closed: the rows run at both corners in the signoff run inside the .ci/run of commit 1bfc3f9, and the extracted cell agrees (0.868 V at ss against 0.836 V at sf in the row vddl_min)
    * - 5
      - A margin search bounded at VDDL_min plus or minus 60 mV clips every sample that still switches at the lower end. A 200,000-sample Tcl run (seed 20261220, not kept) of a normal margin with mean 60 mV and sigma 22 mV, clipped at 60 mV, gave a mean of 51.2 mV, a sigma of 12.9 mV and a mean less 3 sigma of +12.6 mV, which passes, while 0.34 % of samples fail and all 300 yield samples switch 36 % of the time.
      - The rule is in the row contention_margin and in benches/ivls_lh_1_margin.sp: the search widens by 60 mV up to four times until every sample has a VDD that switches and one that does not, and a sample that ends at a search limit prints no margin, which fails the row (signoff reports it as not measured, naming the sample).
-     - closed: tests/mismatch.test runs the bench on the schematic with a limit that it reaches and requires the failure; in SIGNOFF_RUN every sample found a bracket within 6 or 7 transients
+     - closed: tests/mismatch.test runs the bench on the schematic with a limit that it reaches and requires the failure; in the signoff run inside the .ci/run of commit 1bfc3f9 every sample found a bracket within 6 or 7 transients
 
 Faults found while drawing ivls_lh_1
 ------------------------------------
@@ -172,7 +172,7 @@ Review of the first block and the characterisation plan
    * - R2
      - The flip-flops cost about ten times the up-shifter a nanosecond, so three cells times three corners is not a budget.
      - Characterisation is budgeted by count times the cost of one transient, each bench's step is chosen against a run at a tenth of it, and counts are cut where a table is smooth.
-     - The characterisation time table in ci_time.rst (the .ci/run of commit ded1288), with the count of transients for each cell and corner and the extrapolation to nine cells. The step comparisons are the tests time-step in tests/char.test (ivls_lh_1) and sequential-time-step in tests/sequential.test (both flops, at the slow corner).
+     - The characterisation time table in ci_time.rst (the .ci/run of commit ded1288), with the count of transients for each cell and corner and the extrapolation to nine cells. Since the multi-bit flop's constraints are searched in the worst side state, the extrapolation from the run of commit 1bfc3f9 is about 35 minutes against 16 (plan:ci:nine_cells). The step comparisons are the tests time-step in tests/char.test (ivls_lh_1) and sequential-time-step in tests/sequential.test (both flops, at the slow corner).
    * - R3
      - A limit between strobe and clk derived at typ is 0.12 ns short at slow, and an Icarus test that accepts either word passes a limit of 0 ns.
      - Limits derived from the routed block at the corner that sets each, constrained by OpenSTA at every corner, and Icarus asked for the new word at one limit and the old word at the other. See F3 for the corner.
@@ -236,7 +236,7 @@ Review of the study, the flop repair and the Monte Carlo rows
    * - T1
      - The study, the clock-energy repair and the Monte Carlo rows together needed about 1,676 s of signoff's time on 2 cores, before six more cells, and the Monte Carlo alone at least 1,750 CPU-seconds.
      - Margin bisection to 4 mV, a yield row only for ivlsdfrbp_1 on a bench of at most 25 ns, and a Monte Carlo share of at most 8 minutes on 2 cores, fault included.
-     - The count table in ci_time.rst: about 1,360 CPU-seconds, 11 minutes on 2 cores against the 8, because signoff starts one ngspice a sample and each spends 0.3 to 0.6 s loading the kit's mismatch models before its transient (plan:ci:monte_carlo_share). The study itself costs about 50 CPU-seconds in ``make study`` (27 s on two workers, commit 6ca4af8).
+     - open: the count table in doc/ci_time.rst gives about 1,360 CPU-seconds, 11.3 minutes on 2 cores against the 8, and the .ci/run of commit 1bfc3f9 agrees (switching 396 s, margin 170 s, switching_lsdfrbp_1 159 s, faults 378 s of wall time). signoff starts one ngspice a sample, and start-up took 0.46 of a switching sample's 0.59 CPU-seconds in 20 runs after that CI run (plan:ci:monte_carlo_share in signoff/pending). The study itself costs about 50 CPU-seconds in ``make study`` (27 s on two workers, commit 6ca4af8).
    * - T2
      - A VDD that does not switch leaves its measures empty, and signoff voids a run in which a failed measure is used again, so a failing sample gives no value instead of a failing one.
      - Measures that a search or a failing sample leaves empty are preset and listed in the bench's may_fail.

@@ -202,7 +202,7 @@ contention_margin bisects VDD within each of 100 samples (benches/ivls_lh_1_marg
 
 Both benches use a 50 ps maximum step, which kept both delays within 0.5 % of a 5 ps run on the nominal extracted cell at both corners, where 100 ps moved them by up to 1.3 %.
 
-.. list-table:: ivls_lh_1, SIGNOFF_RUN
+.. list-table:: ivls_lh_1, signoff inside the .ci/run of commit 1bfc3f9
    :header-rows: 1
 
    * - corner
@@ -229,7 +229,7 @@ Both benches use a 50 ps maximum step, which kept both delays within 0.5 % of a 
 
 The nominal cell's lowest switching VDD is 0.868 V at ss and 0.836 V at sf (Minimum VDDL above), 82 and 114 mV below 0.95 V. The mean margins lie about 5 mV below those, and about 2 mV of that is the bisection's, since each sample's figure is taken at the switching end of a bracket up to 4 mV wide. A sigma of 6.8 mV puts the worse corner's mean less 3 sigma at 57 mV. tools/mismatch.tcl reads each sample's output that signoff leaves (``make mismatch``, which CI runs after signoff) and lists failing samples by seed, which the signoff report, keeping only each row's worst value, cannot.
 
-ivlsdfrbp_1's hv stage has a latch of its own (0.30/1.50 um), so it has its own yield row, switching_yield_lsdfrbp, over 300 samples on a 23.6 ns bench (benches/ivlsdfrbp_1_switching.sp) in which two CLK edges move the slave both ways, with Q crossing VDDH/2 within 10 ns of CLK crossing VDD/2. The extracted cell switches down to 0.853 V with the ss models and 0.819 V with the sf models (bisection to 2 mV at -40 C and VDDH 3.6 V), so the row runs at slow alone. All 300 samples switch in SIGNOFF_RUN. Its margin row waits for a trim of that latch.
+ivlsdfrbp_1's hv stage has a latch of its own (0.30/1.50 um), so it has its own yield row, switching_yield_lsdfrbp, over 300 samples on a 23.6 ns bench (benches/ivlsdfrbp_1_switching.sp) in which two CLK edges move the slave both ways, with Q crossing VDDH/2 within 10 ns of CLK crossing VDD/2. The extracted cell switches down to 0.853 V with the ss models and 0.819 V with the sf models (bisection to 2 mV at -40 C and VDDH 3.6 V), so the row runs at slow alone. All 300 samples switch in the signoff run inside the .ci/run of commit 1bfc3f9. Its margin row waits for a trim of that latch.
 
 The planted fault tests/faults/lh_1_latch_pmos_widened.patch widens ivls_lh_1's latch PMOS from 0.30/2.00 um to 0.54/1.50 um in the schematic and the layout alike. The nominal faulted cell still switches at 0.95 V (its lowest switching VDD is 0.944 V at ss and 0.916 V at sf, with delays of 7.9 and 7.6 ns at ss), but 86 of 300 samples fail at slow and none at sf_cold, so switching_yield fails, which the fault check requires.
 

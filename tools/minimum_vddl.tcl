@@ -1,5 +1,6 @@
 source [file join [file dirname [file dirname [file normalize [info script]]]] char spice.tcl]
 source [file join [file dirname [file dirname [file normalize [info script]]]] char wave.tcl]
+source [file join [file dirname [file normalize [info script]]] mismatch.tcl]
 
 namespace eval minimum_vddl {
     variable root [file dirname [file dirname [file normalize [info script]]]]
@@ -96,26 +97,14 @@ proc minimum_vddl::samples {folder process temp count seed} {
     return $thresholds
 }
 
-# mean and sample standard deviation
+# mean and sample standard deviation, by mismatch::statistics, refusing a set
+# in which no mismatch was drawn
 proc minimum_vddl::statistics {values} {
-    set count [llength $values]
-    if {$count < 2} {
-        error "a spread needs at least two samples, not $count"
-    }
-    set sum 0.0
-    foreach value $values {
-        set sum [expr {$sum + $value}]
-    }
-    set mean [expr {$sum / $count}]
-    set squares 0.0
-    foreach value $values {
-        set squares [expr {$squares + ($value - $mean) ** 2}]
-    }
+    set result [mismatch::statistics $values]
     if {[llength [lsort -unique -real $values]] == 1} {
-        error "all $count samples agree, so no mismatch was drawn"
+        error "all [llength $values] samples agree, so no mismatch was drawn"
     }
-    set sigma [expr {sqrt($squares / ($count - 1))}]
-    return [list $mean $sigma]
+    return $result
 }
 
 # the kit's 1-sigma threshold mismatch of the device, from its delvto_mm

@@ -379,7 +379,7 @@ proc mismatch::upper_tail {passed count probability} {
 proc mismatch::statistics {values} {
     set count [llength $values]
     if {$count < 2} {
-        error "a spread needs at least two values, not $count"
+        error "a spread needs at least two samples, not $count"
     }
     set sum 0.0
     foreach value $values {

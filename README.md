@@ -38,10 +38,11 @@ The machine needs Magic 8.3.613 or newer, ngspice 45, KLayout with its Python mo
     make block    # the shadow register placed and routed in OpenROAD, in build/block/
     make study    # the up-shifter studies (doc/shifter_study.rst), in build/study/
     make test     # the project's own tests, then signoff run signoff/ivlsreg.toml
+    make mismatch # after make test: each Monte Carlo row's statistics and failing samples by seed, read from signoff's sample folders
     make lef      # copies build/lef into the committed lef/
     make lib      # copies build/lib and build/verilog into the committed lib/ and verilog/
 
-The Makefile exports `PDK=ihp-sg13g2`, which the project's .spiceinit needs. A cell whose layout script fails leaves no view in build/, and make stops with the script's message. Characterisation runs one job for each cell and corner, so `-j2` gives two workers; it takes about six minutes on two cores. `make block` needs OpenROAD and the kit's platform files of the flow under `$FLOW_HOME`, and block/README.md describes the block, its strobe limits, its timing script and its gate-level simulation. char/README.md says how to check that OpenSTA and Yosys read the Liberty with no warning.
+The Makefile exports `PDK=ihp-sg13g2`, which the project's .spiceinit needs. A cell whose layout script fails leaves no view in build/, and make stops with the script's message. Characterisation runs one job for each cell and corner, so `-j2` gives two workers; it took 728 s on two cores in the .ci/run of commit 1bfc3f9 (doc/ci_time.rst). `make block` needs OpenROAD and the kit's platform files of the flow under `$FLOW_HOME`, and block/README.md describes the block, its strobe limits, its timing script and its gate-level simulation. char/README.md says how to check that OpenSTA and Yosys read the Liberty with no warning.
 
 ## Sign-off
 
@@ -54,7 +55,7 @@ The Makefile exports `PDK=ihp-sg13g2`, which the project's .spiceinit needs. A c
 | cells/CELL/ | CELL.spice (schematic, written by hand), CELL.tcl (Magic layout script) |
 | layout/ | template.tcl (the one-row template), devices.tcl (transistor rows, contacts, vias), logic.tcl (lv logic rows placed by rule), flop.tcl (a flip-flop bit and the clock pair), upshift.tcl (the hv stage of the up-shifters), build.tcl (writes the views) |
 | lef/ | LEF abstracts written by Magic, committed |
-| benches/ | ngspice decks: the measure set of each cell and of the kit cells beside them, and the lowest switching VDD of ivls_lh_1, which signoff runs; the switching bench of ivls_lh_1 and the study's sweeps |
+| benches/ | ngspice decks that signoff runs: the measure set of each cell and of the kit cells beside them, the lowest switching VDD of ivls_lh_1, the Monte Carlo switching and margin benches, and the clock-energy bench with its generator; and the study's sweeps, the flip bench and the schematic switch bench of ivls_lh_1, which the project's own runner and tests run |
 | signoff/ | ivlsreg.toml, ivlsreg.limits.toml, pending |
 | tests/ | tcltest suites (`tclsh tests/all.tcl`), cases/, fixtures/, faults/ |
 | doc/ | template.rst, cells.rst, shifter_study.rst, design_review.rst, ci_time.rst |
