@@ -35,14 +35,8 @@ proc mismatch::specification {path} {
         if {$text eq ""} {
             continue
         }
-        if {[regexp {^\[\[\s*([\w.]+)\s*\]\]$} $text -> name]} {
-            if {$table ne ""} {
-                lappend tables $table
-            }
-            set table [dict create kind $name place $path:$start]
-            continue
-        }
-        if {[regexp {^\[\s*([\w.]+)\s*\]$} $text -> name]} {
+        if {[regexp {^\[\[\s*([\w.]+)\s*\]\]$|^\[\s*([\w.]+)\s*\]$} $text -> array plain]} {
+            set name $array$plain
             if {$table ne ""} {
                 lappend tables $table
             }
@@ -157,48 +151,44 @@ proc mismatch::parse_value {text name} {
         error "a string that never closes: $text"
     }
     if {$character eq "\["} {
-        incr index
-        set result {}
-        skip_space $text index
-        while {[string index $text $index] ne "\]"} {
-            lappend result [parse_value $text index]
-            skip_space $text index
-            if {[string index $text $index] eq ","} {
-                incr index
-                skip_space $text index
-            } elseif {[string index $text $index] ne "\]"} {
-                error "not an array: $text"
-            }
-        }
-        incr index
-        return $result
+        return [parse_items $text index "\]" "an array" 0]
     }
     if {$character eq "\{"} {
-        incr index
-        set result [dict create]
-        skip_space $text index
-        while {[string index $text $index] ne "\}"} {
-            if {![regexp -start $index {\A([A-Za-z_][\w-]*)\s*=} $text match key]} {
-                error "not an inline table: $text"
-            }
-            incr index [string length $match]
-            dict set result $key [parse_value $text index]
-            skip_space $text index
-            if {[string index $text $index] eq ","} {
-                incr index
-                skip_space $text index
-            } elseif {[string index $text $index] ne "\}"} {
-                error "not an inline table: $text"
-            }
-        }
-        incr index
-        return $result
+        return [dict create {*}[parse_items $text index "\}" "an inline table" 1]]
     }
     if {[regexp -start $index {\A([-+]?[0-9][0-9_]*(?:\.[0-9_]+)?(?:[eE][-+]?[0-9]+)?|true|false)} $text word]} {
         incr index [string length $word]
         return [string map {_ ""} $word]
     }
     error "not a value: [string range $text $index end]"
+}
+
+# the items of an array, or the keys and values of an inline table, from its
+# opening character to its closing one
+proc mismatch::parse_items {text name close what keyed} {
+    upvar 1 $name index
+    incr index
+    set result {}
+    skip_space $text index
+    while {[string index $text $index] ne $close} {
+        if {$keyed} {
+            if {![regexp -start $index {\A([A-Za-z_][\w-]*)\s*=} $text match key]} {
+                error "not $what: $text"
+            }
+            incr index [string length $match]
+            lappend result $key
+        }
+        lappend result [parse_value $text index]
+        skip_space $text index
+        if {[string index $text $index] eq ","} {
+            incr index
+            skip_space $text index
+        } elseif {[string index $text $index] ne $close} {
+            error "not $what: $text"
+        }
+    }
+    incr index
+    return $result
 }
 
 # the rows that draw mismatch samples
